@@ -1,0 +1,36 @@
+loop_dc: the whole modulator on transistors, DC input, from power-down release
+* Transistor-level analog blocks with the SAR logic's RTL in d_cosim (through kit buffers), 288
+* cycles from PD release. Figures (ctdsm/loop_figures.py, post): err_pct (|mean of cycles 33-288 -
+* input| in % FS), fs_run (longest full-scale run in 33-288), wake_err_pct (|mean 49-80 - mean
+* 161-288|), wake_fs_run (longest full-scale run in 1-80), release_cycle (first cycle out of loop
+* reset, design-review R2), valid_cycle, vl_peak_mv (largest |V_L| after VALID, R1).
+.include ../design/ctdsm.spice
+.include include/sar_ctrl_cosim.spice
+.include include/loop_sources.spice
+.param vin_fs=0
+.param tpd=90n
+* input: 0.30 V common mode, vin_fs x 0.4 V differential, 50 Ohm a side
+VIP vipg 0 {0.30 + vin_fs*0.2}
+VIN ving 0 {0.30 - vin_fs*0.2}
+RIP vipg vinp 50
+RIN ving vinn 50
+XDUT vinp vinn clk vref pd d3 d2 d1 d0 valid vdd 0 ctdsm
+* outputs drive a 10 fF pin load each
+CD3 d3 0 10f
+CD2 d2 0 10f
+CD1 d1 0 10f
+CD0 d0 0 10f
+CVAL valid 0 10f
+* conditions for the post script (vdd, vin_fs, tone bin)
+VCOND1 cvdd 0 {vdd}
+VCOND2 cfs 0 {vin_fs}
+.control
+save v(clk) v(pd) v(d3) v(d2) v(d1) v(d0) v(valid) v(xdut.rstl) v(xdut.yp) v(xdut.yn) v(cvdd) v(cfs)
+tran 0.5n 7.32u
+let cv = v(cvdd)[0]
+let cf = v(cfs)[0]
+echo "$&cv $&cf 0" > loop_conditions.txt
+linearize v(clk) v(pd) v(d3) v(d2) v(d1) v(d0) v(valid) v(xdut.rstl) v(xdut.yp) v(xdut.yn)
+wrdata loop.txt v(clk) v(pd) v(d3) v(d2) v(d1) v(d0) v(valid) v(xdut.rstl) v(xdut.yp) v(xdut.yn)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""ctdsm: measurement code of the modulator's benches."""

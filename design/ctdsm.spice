@@ -1,0 +1,69 @@
+* ctdsm: top level of the second-order continuous-time delta-sigma modulator (not a listed cell).
+*
+* Benches .include this file and one view of the SAR logic, which defines the subcircuit sar_ctrl
+* with the same ports: benches/include/sar_ctrl_cosim.spice (the RTL in d_cosim, for the loop
+* decks) or build/logic/sar_ctrl_cells.spice (the yosys netlist of kit cells, for the short
+* benches). Every logic output reaches the analog blocks through a kit buffer, and every analog
+* signal reaches the logic through a kit buffer, so no bridge of the d_cosim view drives or
+* loads an analog node. Blocks and the cycle are described in docs/blocks.md.
+*
+* Ports: VINP VINN (input, 0.30 V common mode, 0.8 Vpp differential full scale), CLK (40 MHz),
+* VREF (1.00 V), PD (high = power-down), D3..D0 (code, changes at the CLK falling edge),
+* VALID, VDD, VSS.
+
+.subckt ctdsm VINP VINN CLK VREF PD D3 D2 D1 D0 VALID VDD VSS
+
+* -- clock gate at the macro input (design-review R4): closed while PD is high, so no cell toggles
+XCG GCLK CLK CKEN VDD VSS sg13g2_lgcp_1
+* the RDAC's flip-flops take the code at the CLK falling edge
+XICKN CKN GCLK VDD VSS sg13g2_inv_2
+XBPD PDA PD VDD VSS sg13g2_buf_2
+
+* -- SAR logic and its kit-cell interface
+XLOGIC GCLK PDA RDYL CMPL BPDL TRKL CMPCKL SU2L SD2L SU1L SD1L SU0L SD0L Q3L Q2L Q1L Q0L RSTLL VALIDL CKENL VDD VSS sar_ctrl
+XBRDY RDYL RDY VDD VSS sg13g2_buf_1
+XBCMP CMPL OUTP VDD VSS sg13g2_buf_1
+XBBPD BPDL BPD VDD VSS sg13g2_buf_1
+XBTRK TRK TRKL VDD VSS sg13g2_buf_4
+XBCCK CMPCK CMPCKL VDD VSS sg13g2_buf_2
+XBSU2 SU2 SU2L VDD VSS sg13g2_buf_1
+XBSD2 SD2 SD2L VDD VSS sg13g2_buf_1
+XBSU1 SU1 SU1L VDD VSS sg13g2_buf_1
+XBSD1 SD1 SD1L VDD VSS sg13g2_buf_1
+XBSU0 SU0 SU0L VDD VSS sg13g2_buf_1
+XBSD0 SD0 SD0L VDD VSS sg13g2_buf_1
+XBQ3 Q3 Q3L VDD VSS sg13g2_buf_1
+XBQ2 Q2 Q2L VDD VSS sg13g2_buf_1
+XBQ1 Q1 Q1L VDD VSS sg13g2_buf_1
+XBQ0 Q0 Q0L VDD VSS sg13g2_buf_1
+XBRST RSTL RSTLL VDD VSS sg13g2_buf_1
+XBCKE CKEN CKENL VDD VSS sg13g2_buf_1
+XBVAL VALID VALIDL VDD VSS sg13g2_buf_2
+
+* -- bias and loop filter: OTA inputs on the virtual grounds X, outputs crossed onto Y so that C2
+*    from Y to X of one side is negative feedback (docs/blocks.md)
+XBIAS VDD VSS PDA VBP VBN VBPC VBNC bias
+XOTA VDD VSS PDA VREF XP XN YN YP VBP VBN VBPC VBNC ota
+XSAB VDD VSS VINP VINN XP XN YP YN RSTL sab
+
+* -- feedback DAC: the units that go to VREF for a one bit feed XN, so that the DAC subtracts
+XRDAC VDD VSS VREF PDA CKN Q3 Q2 Q1 Q0 XN XP B3 B2 B1 B0 rdac
+
+* -- SAR quantizer: CDAC with the charge-domain residual ELD compensation, comparator
+XCDAC VDD VSS VREF VINP VINN YP YN TRK B3 B2 B1 B0 SU2 SD2 SU1 SD1 SU0 SD0 TOPP TOPN BPD cdac
+XCMP VDD VSS TOPP TOPN CMPCK OUTP OUTN RDY comparator
+
+* -- outputs
+XBD3 D3 B3 VDD VSS sg13g2_buf_2
+XBD2 D2 B2 VDD VSS sg13g2_buf_2
+XBD1 D1 B1 VDD VSS sg13g2_buf_2
+XBD0 D0 B0 VDD VSS sg13g2_buf_2
+
+* estimated wiring of the long nets (plain capacitance: estimates until the core is drawn)
+CwXP XP VSS 30f
+CwXN XN VSS 30f
+CwYP YP VSS 40f
+CwYN YN VSS 40f
+CwTRK TRK VSS 15f
+CwCK CMPCK VSS 10f
+.ends ctdsm

@@ -1,0 +1,64 @@
+# ctdsm blocks: subcircuit ports and the choices they rest on
+
+Every leaf block is one hand-written SPICE subcircuit in `design/<cell>.spice`, sized from the project's
+gm/ID tables (`make tables`, `tables/`), with the reason for each size in a comment beside the device.
+Devices: `sg13_lv_nmos` / `sg13_lv_pmos` (d g s b), `rppd` (1 2 bn, with `b=0`), `cap_cmim` (PLUS MINUS,
+the top plate first). Logic-level helpers inside analog blocks are kit cells of `sg13g2_stdcell`
+(transistor level). Supplies are `VDD` and `VSS` on every cell; `VREF` is 1.0 V from the bench.
+
+## Operating points fixed by the headroom note (`docs/headroom.md`)
+
+| node | level | why |
+|---|---|---|
+| VINP, VINN common mode | 0.30 V | PMOS inputs at ss_cold keep 0.17 V for their tail; NMOS top-plate switches keep 0.58 V of gate drive at 1.08 V |
+| OTA input (virtual ground) common mode | about 0.36 V | set by R_IN to 0.30 V, the RDAC to its VREF/2 mean and R2 to the output common mode |
+| OTA output common mode (V_L) | 0.50 V = VREF/2 | the CDAC mid level, so the C_S bottom plates carry no common-mode step |
+| comparator input common mode | 0.30 V | the top plates follow VIN |
+
+## Ports
+
+| cell | ports (order) | notes |
+|---|---|---|
+| `bias` | `VDD VSS PD VBP VBN VBPC VBNC` | self-biased beta multiplier with start-up; PD high turns every branch off and parks the bias lines at their off rails |
+| `ota` | `VDD VSS PD VREF INP INN OUTP OUTN VBP VBN VBPC VBNC` | two-stage, feedforward-compensated, fully differential; CMFB on both stages; output common mode set to VREF/2 |
+| `sab` | `VDD VSS VINP VINN XP XN YP YN RST` | loop-filter passives around the OTA: R_IN from VIN to X, C2 and R2 from Y to X of the same side, C1 in series with R1 from Y to X of the other side; RST high shorts C1 and C2. The top level ties OTA INP/INN to XP/XN and OTA OUTN/OUTP to YP/YN |
+| `rdac` | `VDD VSS VREF PD CKN Q3 Q2 Q1 Q0 OP ON B3 B2 B1 B0` | four retiming flip-flops take Q at the CLK falling edge (CKN rising) and show it on B3..B0; PD resets them to 8 and opens every unit switch. OP takes the units that go to VREF for a one bit, ON the complementary units |
+| `cdac` | `VDD VSS VREF VINP VINN VLP VLN TRK B3 B2 B1 B0 SU2 SD2 SU1 SD1 SU0 SD0 TOPP TOPN BPD` | C_S, C_ELDC with its switched part C_ESW, top-plate and bottom-plate switches and their kit-cell drivers; BPD rises once the bottom plates have left V_L and D[n-1] |
+| `comparator` | `VDD VSS INP INN CK OUTP OUTN RDY` | double-tail; CK high evaluates, low resets (OUTP = OUTN = 0, RDY = 0); RDY high once OUTP and OUTN differ |
+| `sar_ctrl` | `CLK PD RDY CMP BPD TRK CMPCK SU2 SD2 SU1 SD1 SU0 SD0 Q3 Q2 Q1 Q0 RSTL VALID CKEN` | asynchronous SystemVerilog, `rtl/sar_ctrl.sv`; CLK is the gated clock |
+
+## Sequence in one cycle (CLK is the gated clock)
+
+1. CLK low: TRK high. Top plates TOPP/TOPN follow VINP/VINN; C_S bottom plates follow V_L; C_ESW bottom
+   plates follow the latched bits B3..B0 of the code before (D[n-1]). Comparator held in reset.
+2. CLK rises (t_n): TRK falls; the cdac opens the top plates first, then moves every bottom plate to the
+   mid level (split units: half to VREF, half to VSS) and raises BPD.
+3. BPD high: sar_ctrl raises CMPCK; the comparator decides, RDY rises; sar_ctrl stores CMP as the bit
+   (CMP = 1 when TOPP > TOPN, the code's bit is 1), lowers CMPCK, and moves the next C_S group:
+   SD (p side to VSS, n side to VREF) after a 1, SU after a 0. RDY falls with the reset; CMPCK rises
+   again. Four decisions: the first with no group moved, then the 4, 2 and 1 unit groups.
+4. After the fourth decision sar_ctrl holds the code on Q3..Q0 and stops; the rdac takes it at the CLK
+   falling edge, drives its units and shows it as B3..B0, which are also the outputs D3..D0.
+
+Loop reset: PD high, and after PD falls until cycle 20: RSTL high (C1 and C2 shorted), Q = 8. VALID
+rises after cycle 36. Cycle 1 is the first CLK period after PD falls.
+
+## Signs
+
+y = VIN + V_L + beta (VIN - DAC(D[n-1])) - SAR, referred to C_S, is what the comparator decides. The
+top plates see VIN (1 + beta) - (C_S/C_top) V_L(bottom) - (C_ESW/C_top) V_ESW, so the top level wires
+the OTA outputs to the C_S bottom plates with the sign that the loop needs, and the C_ESW bottom plates
+of the p side go to VREF for a one bit. The RDAC units that go to VREF for a one bit (OP) feed the
+virtual ground of VINN's side (XN), so that the DAC subtracts.
+
+## Loop filter equations (the single-amplifier biquad)
+
+Per side, with X a virtual ground: C2 and R2 from Y to X of the same side, and C1 in series with R1 from
+the opposite Y to X (the cross-coupled branch). The current sum at X gives
+
+    V_L(s) = (YP - YN) = -(1 / (R_IN C2)) (s + 1/(R1 C1)) / (s^2 + wp^2) x (VIN - DAC),
+    wp^2 = 1 / (R1 R2 C1 C2), with no damping term when C2 = C1 (1 - R1/R2).
+
+So k1 = 1/(R_IN C2 fs), k2 = 1/(R_IN C2 R1 C1 fs^2), wp = 1/(fs sqrt(R1 R2 C1 C2)) in the loop's
+normalised terms. For k1 = 1.73, k2 = 0.78, wp = 0.1134 rad/sample at fs = 40 MHz and R_IN = 5 kOhm:
+C2 = 2.89 pF, R1 C1 = 55.5 ns, R2 = 303 kOhm, C1 = 3.07 pF, R1 = 18.05 kOhm.
