@@ -19,7 +19,35 @@ XCG GCLK CLK CKEN VDD VSS sg13g2_lgcp_1
 XICKN CKN GCLK VDD VSS sg13g2_inv_2
 XBPD PDA PD VDD VSS sg13g2_buf_2
 
-* -- SAR logic and its kit-cell interface
+* -- SAR quantizer with its logic (the block that the sarq bench measures alone)
+XSARQ VDD VSS VREF VINP VINN YP YN B3 B2 B1 B0 GCLK PDA Q3 Q2 Q1 Q0 RSTL VALID CKEN ctdsm_sarq
+
+* -- bias and loop filter: OTA inputs on the virtual grounds X, outputs crossed onto Y so that C2
+*    from Y to X of one side is negative feedback (docs/blocks.md)
+XBIAS VDD VSS PDA VBP VBN bias
+XOTA VDD VSS PDA VREF XP XN YN YP VBP VBN ota
+XSAB VDD VSS VINP VINN XP XN YP YN RSTL sab
+
+* -- feedback DAC: the units that go to VREF for a one bit feed XN, so that the DAC subtracts
+XRDAC VDD VSS VREF PDA CKN Q3 Q2 Q1 Q0 XN XP B3 B2 B1 B0 rdac
+
+* -- outputs
+XBD3 D3 B3 VDD VSS sg13g2_buf_2
+XBD2 D2 B2 VDD VSS sg13g2_buf_2
+XBD1 D1 B1 VDD VSS sg13g2_buf_2
+XBD0 D0 B0 VDD VSS sg13g2_buf_2
+
+* estimated wiring of the long nets (plain capacitance: estimates until the core is drawn)
+CwXP XP VSS 30f
+CwXN XN VSS 30f
+CwYP YP VSS 40f
+CwYN YN VSS 40f
+.ends ctdsm
+
+* SAR quantizer: CDAC with the charge-domain residual ELD compensation, double-tail comparator and
+* the SAR logic behind kit buffers. B3..B0 are the RDAC's latched bits (D[n-1] during track).
+.subckt ctdsm_sarq VDD VSS VREF VINP VINN VLP VLN B3 B2 B1 B0 GCLK PDA Q3 Q2 Q1 Q0 RSTL VALID CKEN
+* SAR logic and its kit-cell interface
 XLOGIC GCLK PDA RDYL CMPL BPDL TRKL CMPCKL SU2L SD2L SU1L SD1L SU0L SD0L Q3L Q2L Q1L Q0L RSTLL VALIDL CKENL VDD VSS sar_ctrl
 XBRDY RDYL RDY VDD VSS sg13g2_buf_1
 XBCMP CMPL OUTP VDD VSS sg13g2_buf_1
@@ -40,30 +68,9 @@ XBRST RSTL RSTLL VDD VSS sg13g2_buf_1
 XBCKE CKEN CKENL VDD VSS sg13g2_buf_1
 XBVAL VALID VALIDL VDD VSS sg13g2_buf_2
 
-* -- bias and loop filter: OTA inputs on the virtual grounds X, outputs crossed onto Y so that C2
-*    from Y to X of one side is negative feedback (docs/blocks.md)
-XBIAS VDD VSS PDA VBP VBN VBPC VBNC bias
-XOTA VDD VSS PDA VREF XP XN YN YP VBP VBN VBPC VBNC ota
-XSAB VDD VSS VINP VINN XP XN YP YN RSTL sab
-
-* -- feedback DAC: the units that go to VREF for a one bit feed XN, so that the DAC subtracts
-XRDAC VDD VSS VREF PDA CKN Q3 Q2 Q1 Q0 XN XP B3 B2 B1 B0 rdac
-
-* -- SAR quantizer: CDAC with the charge-domain residual ELD compensation, comparator
-XCDAC VDD VSS VREF VINP VINN YP YN TRK B3 B2 B1 B0 SU2 SD2 SU1 SD1 SU0 SD0 TOPP TOPN BPD cdac
+XCDAC VDD VSS VREF VINP VINN VLP VLN TRK B3 B2 B1 B0 SU2 SD2 SU1 SD1 SU0 SD0 TOPP TOPN BPD cdac
 XCMP VDD VSS TOPP TOPN CMPCK OUTP OUTN RDY comparator
-
-* -- outputs
-XBD3 D3 B3 VDD VSS sg13g2_buf_2
-XBD2 D2 B2 VDD VSS sg13g2_buf_2
-XBD1 D1 B1 VDD VSS sg13g2_buf_2
-XBD0 D0 B0 VDD VSS sg13g2_buf_2
-
-* estimated wiring of the long nets (plain capacitance: estimates until the core is drawn)
-CwXP XP VSS 30f
-CwXN XN VSS 30f
-CwYP YP VSS 40f
-CwYN YN VSS 40f
+* estimated wiring of the control nets that run the length of the CDAC
 CwTRK TRK VSS 15f
 CwCK CMPCK VSS 10f
-.ends ctdsm
+.ends ctdsm_sarq

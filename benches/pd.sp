@@ -1,0 +1,43 @@
+pd: power-down current with the clock running, input at common mode
+* The whole modulator on transistors with the SAR logic as the yosys netlist of kit cells. It runs
+* from t = 0 (PD low), enters power-down at 1.0 us while CLK keeps running at 40 MHz
+* (design-review R4), and the current of VDD and VREF together is averaged over 2.0-3.2 us
+* (1.2 us, 48 clock periods, after 1 us to settle).
+* Figures: i_ua (VDD and VREF together), i_vdd_ua, i_vref_ua.
+.include ../design/ctdsm.spice
+.include ../build/logic/sar_ctrl_cells.spice
+VSUP vsup 0 {vdd}
+RSUP vsup vsupr 0.5
+LSUP vsupr vdd 2n
+CDEC vdd 0 100p
+VREFS vrefs 0 {vref}
+RREF vrefs vrefr 2
+LREF vrefr vref 1n
+CREF vref 0 200p
+VCK ckg 0 pulse(0 {vdd} 100n 50p 50p 12.45n 25n)
+RCK ckg clk 50
+VPD pdg 0 pwl(0 0 1.0u 0 1.00005u {vdd})
+RPD pdg pd 50
+VIP vipg 0 0.30
+VIN ving 0 0.30
+RIP vipg vinp 50
+RIN ving vinn 50
+XDUT vinp vinn clk vref pd d3 d2 d1 d0 valid vdd 0 ctdsm
+CD3 d3 0 10f
+CD2 d2 0 10f
+CD1 d1 0 10f
+CD0 d0 0 10f
+CVAL valid 0 10f
+.control
+save i(VSUP) i(VREFS)
+tran 0.5n 3.2u
+meas tran ivdd avg i(VSUP) from=2.0u to=3.2u
+meas tran iref avg i(VREFS) from=2.0u to=3.2u
+let iv = -ivdd*1e6
+let ir = -iref*1e6
+let i = iv + ir
+echo "i_ua = $&i"
+echo "i_vdd_ua = $&iv"
+echo "i_vref_ua = $&ir"
+.endc
+.end

@@ -1,0 +1,43 @@
+power: supply and reference power of the running modulator, -3 dBFS tone
+* The whole modulator on transistors, the SAR logic as the yosys netlist of kit cells (transistor
+* level), 48 + 64 cycles from PD release at -3 dBFS. Power is VDD x I(VDD) + VREF x I(VREF) at
+* the bench sources, averaged over cycles 49-112, whole cycles after VALID (design-review R3), so
+* the decoupling capacitors' charge averages out.
+* Figures: p_mw, p_vdd_mw, p_vref_mw, first_cycle (49, the first averaged cycle).
+.include ../design/ctdsm.spice
+.include ../build/logic/sar_ctrl_cells.spice
+.include include/loop_sources.spice
+.param tpd=90n
+.param ftone={3*40e6/512}
+VIP vipg 0 sin(0.30 0.14142 {ftone})
+VIN ving 0 sin(0.30 -0.14142 {ftone})
+RIP vipg vinp 50
+RIN ving vinn 50
+XDUT vinp vinn clk vref pd d3 d2 d1 d0 valid vdd 0 ctdsm
+CD3 d3 0 10f
+CD2 d2 0 10f
+CD1 d1 0 10f
+CD0 d0 0 10f
+CVAL valid 0 10f
+VCOND1 cvdd 0 {vdd}
+VCOND2 cref 0 {vref}
+.control
+save i(VSUP) i(VREFS) v(valid) v(cvdd) v(cref)
+* cycle k starts at 100 ns + (k - 1) x 25 ns: cycles 49-112 run from 1.300 us to 2.900 us
+tran 0.5n 2.92u
+meas tran ivdd avg i(VSUP) from=1.3u to=2.9u
+meas tran iref avg i(VREFS) from=1.3u to=2.9u
+meas tran vok find v(valid) at=1.299u
+let cv = v(cvdd)[0]
+let cr = v(cref)[0]
+let pv = -ivdd*cv*1e3
+let pr = -iref*cr*1e3
+let p = pv + pr
+if vok > cv/2
+  echo "p_mw = $&p"
+  echo "p_vdd_mw = $&pv"
+  echo "p_vref_mw = $&pr"
+  echo "first_cycle = 49"
+end
+.endc
+.end
