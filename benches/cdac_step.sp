@@ -4,15 +4,16 @@ cdac_step: CDAC sequencing, top-plate capacitance ratio (beta), ELDC step and BP
 * both sides, VINP = VINN = 0.30 V, all from ideal sources behind rppd; controls through kit buffers.
 * Figures:
 *   t_bpd_ns  TRK falling at the cdac pin to BPD rising (through VDD/2)
-*   beta      (C_top - C_S) / C_S from SU2's step on TOPP: the p-side half B of group 2 (2 C_u,
-*             C_S / 9.375) goes from VSS to VREF, so dV = VREF C_S / (9.375 C_top) and
-*             beta = VREF / (9.375 dV) - 1 (design 0.98)
-*   su2_mv    that step on TOPP (design 53.9 mV = 20 fF x 1.0 V / 371.25 fF); su2n_mv the same on TOPN
-*             (n side goes to VSS: design -53.9 mV)
+*   beta      (C_top - C_S) / C_S from SU2's step on TOPN: the n-side group 2 (4 C_u, C_S / 4.6875)
+*             goes from VREF to VSS, so dV = -VREF C_S / (4.6875 C_top) and
+*             beta = VREF / (4.6875 |dV|) - 1 (design 0.98)
+*   su2n_mv   that step on TOPN (design -107.7 mV = -40 fF x 1.0 V / 371.25 fF); su2_mv the same on
+*             TOPP (monotonic switching leaves the p side alone: design 0)
 *   eldc_mv   the change of TOPP - TOPN from track to after BPD with code 1000: the ELDC's
 *             -2 x 0.5 C_e VREF / C_top (design -13.2 mV) plus the switches' differential injection
-*   cm_mv     the common-mode change of the top plates over the same interval (charge injection of
-*             the top-plate switches; C_S moves from V_L = VREF/2 to the mid level with no CM step)
+*   cm_mv     the common-mode change of the top plates over the same interval: design +35 mV
+*             ((70 fF x 0.5 V - 117.5 fF x 0.5 V + 36.75 fF x 1 V) / 371 fF, design/cdac.spice) plus
+*             the top-plate switches' charge injection
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -67,7 +68,7 @@ end
 if (p0 gt -1) & (p1 gt -1) & (p2 gt -1) & (n0 gt -1) & (n1 gt -1) & (n2 gt -1) & (vr gt 0)
   let dsu = p2 - p1
   let dsun = 1000*(n2 - n1)
-  let beta = vr/(9.375*dsu) - 1
+  let beta = vr/(4.6875*abs(n2 - n1)) - 1
   let dsum = 1000*dsu
   let eldc = 1000*((p1 - n1) - (p0 - n0))
   let cm = 1000*((p1 + n1)/2 - (p0 + n0)/2)

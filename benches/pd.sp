@@ -28,6 +28,11 @@ CD2 d2 0 10f
 CD1 d1 0 10f
 CD0 d0 0 10f
 CVAL valid 0 10f
+* Simulator settings of the long transients, chosen for run time (docs/failures/loop-sim-speed.md):
+* KLU, and tolerances of 0.2 % (reltol), 100 pA, 10 uV and 0.1 fC. They override the project's
+* reltol of 1e-4; no whole record of this bench has been compared with a run at 1e-4.
+.options klu
+.option reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
 .control
 save i(VSUP) i(VREFS)
 tran 0.5n 3.2u

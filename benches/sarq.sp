@@ -44,6 +44,11 @@ CRST rstl 0 20f
 CVAL valid 0 10f
 CCKE cken 0 5f
 VCOND1 cvdd 0 {vdd}
+* Simulator settings of the long transients, chosen for run time (docs/failures/loop-sim-speed.md):
+* KLU, and tolerances of 0.2 % (reltol), 100 pA, 10 uV and 0.1 fC. They override the project's
+* reltol of 1e-4; no whole record of this bench has been compared with a run at 1e-4.
+.options klu
+.option reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
 .control
 save v(gclk) v(xq.rdy) v(q3) v(q2) v(q1) v(q0) v(cvdd)
 tran 20p 1.83u

@@ -1,52 +1,45 @@
 * cdac: SAR capacitor DAC with the charge-domain residual ELD compensation (ctdsm)
 *
-* Per side (p: TOPP, VINP, VLP; n: TOPN, VINN, VLN):
-*   C_S   = 18.75 C_u = 187.5 fF (C_u = 10 fF): SAR groups of 4, 2, 1 C_u and a fixed 11.75 C_u, each
-*           split into two halves; the mid level is half A at VREF and half B at VSS (no Vcm source).
-*   C_ELDC = C_ESW + C_EF: C_ESW = 8-4-2-1 x C_e (C_e = 4.9 fF), each bit split in halves; C_EF fixed
-*           to VSS.
+* Per side (p: TOPP, VINP, VLP; n: TOPN, VINN, VLN), C_u = 10 fF, C_e = 4.9 fF:
+*   C_S    = 18.75 C_u = 187.5 fF: SAR groups of 4, 2 and 1 C_u and a fixed part of 11.75 C_u.
+*   C_ELDC = C_ESW + C_EF: C_ESW = 8-4-2-1 x C_e = 73.5 fF on the code before, C_EF fixed to VSS.
 * Sequence (docs/blocks.md):
-*   TRK high (track): TOPP/TOPN follow VINP/VINN (NMOS switches); C_S bottom plates follow VLP/VLN
-*     (transmission gates); C_ESW bottom plates on the p side at VREF for B_i = 1, VSS for 0 (n side
-*     the complement). SU/SD are ignored.
-*   TRK falls: top plates open first (TRKT, one buffer), then the transmission gates (T1 through a
-*     buffer), then every bottom plate goes to the mid level (RS), then BPD rises (RS through three
-*     kit buffers). bench cdac_step (schematic): t_bpd_ns = 0.555 (tt), 0.886 (ss_cold), 0.403
-*     (ff_hot) from TRK falling at the cdac pin; the bottom plates were within 5% of their final
-*     level when BPD rose (tt). The target was 0.3-0.5 ns at tt: 0.555 ns is late (docs/failures).
-*   TRK low: SU_k: p-side group k to VREF (both halves), n-side group k to VSS; SD_k: p side to VSS,
-*     n side to VREF; neither: mid level.
+*   TRK high (track): TOPP/TOPN follow VINP/VINN (NMOS switches); every C_S bottom plate follows
+*     VLP/VLN (transmission gates); C_ESW bottom plates on the p side at VREF for B_i = 1 and VSS for
+*     0, the n side the complement.
+*   TRK falls: the top plates open first (TRKT), then the transmission gates (T1), then the
+*     reference switches close (RS): the SAR groups and every C_ESW bottom plate go to VREF, the fixed
+*     C_S part to VSS; then BPD rises (RS through three kit buffers).
+*   Then monotonic switching: SD_k moves the p-side group k from VREF to VSS, SU_k the n-side group k
+*     (sar_ctrl raises SD_k after a 1, SU_k after a 0, so the side that decided high moves down).
+* Each move acts on the difference exactly as the split-half mid-level scheme would (group k
+* steps TOPP - TOPN by 2^k C_u VREF / C_top, 2^k LSB referred to C_S), with a single reference level
+* per capacitor, so no capacitor is split and each has one switch pair. Only the common mode differs:
+* after the bottom plates move it is 0.30 V + (70 fF x 0.5 V - 117.5 fF x 0.5 V + 36.75 fF x 1 V) /
+* 371 fF = 0.335 V (V_L at 0.5 V, C_ESW at half its code on average), and each SAR move lowers it
+* by half its step, to 0.24 V at the least: the comparator's PMOS input pair works there.
+* The residual ELD term: C_ESW moves from the code before to VREF, so TOPP - TOPN moves by
+* C_e VREF (15 - 2D[n-1]) / C_top, which referred to C_S is -beta DAC(D[n-1]) for
+* C_ESW VREF = 0.4 V (C_top - C_S).
 *
 * Capacitance arithmetic per side (schematic; cap_cmim 1.5 fF/um2 + 0.04 fF/um of perimeter):
 *   C_S     = 4 + 2 + 1 + 11.75 C_u                                    = 187.50 fF
 *   C_top   = (1 + beta) C_S, beta = 0.98                              = 371.25 fF
-*   C_ESW   = 0.4 V x (C_top - C_S) / VREF = 0.4 x 183.75 fF / 1.0 V   =  73.50 fF = 15 C_e, C_e = 4.90 fF
-*   comparator input (estimate)                                         ~ 11.5 fF
+*   C_ESW   = 0.4 V x (C_top - C_S) / VREF = 0.4 x 183.75 fF / 1.0 V   =  73.50 fF = 15 C_e
+*   comparator input (estimate, see docs/failures/cdac-ctop-estimate.md) ~ 11.5 fF
 *   top-plate switch drain (junction 1.4 fF + overlap 1.2 fF, estimate)  ~  3 fF
-*     (the two together: 14.5 fF, from a tt schematic transient of this cdac with the comparator in
-*     reset and C_EF = 80.25 fF: one 20 fF half group stepped by 1.0 V moved TOPP by 54.7 mV, so
-*     C_top was 365.6 fF = 187.5 + 73.5 + 80.25 + 10 + 14.4; the comparator's gate capacitance is
-*     below the 17 fF first estimated from 2/3 Cox W L because its tail is off in reset)
 *   top-plate wiring (Cw element below, estimated wire load)            ~ 10 fF
 *   C_EF    = 371.25 - 187.5 - 73.5 - 11.5 - 3 - 10                   =  85.75 fF
-*   beta from the parts = (73.5 + 85.75 + 11.5 + 3 + 10) / 187.5 = 183.75 / 187.5 = 0.980
-*   C_top from the parts = 187.5 + 183.75 = 371.25 fF; bench cdac_step (schematic, comparator in
-*     reset) with C_EF = 85.75 fF: the 20 fF step moved TOPP by 53.90 mV at tt, C_top = 371.1 fF,
-*     beta = 0.979 (tt), 0.968 (ss_cold, cap wcs), 0.995 (ff_hot, cap bcs).
-*   ELDC check, same bench: code 1000 and V_L = VREF/2 on both sides gave TOPP - TOPN = -13.2 mV
-*     after the bottom plates moved (tt), as -2 x 0.5 C_e VREF / C_top = -13.2 mV says; the top
-*     plates' common mode moved -9.1 mV (top-plate switch injection).
+*   beta from the parts = (73.5 + 85.75 + 11.5 + 3 + 10) / 187.5 = 0.980
 *   SAR LSB = C_u VREF / C_S = 10 fF x 1.0 V / 187.5 fF = 53.3 mV referred to C_S.
 * The comparator input and the wiring are estimates until the core is drawn and extracted; then C_EF
 * (not C_ESW) is trimmed so that C_top stays 371 fF, and C_ESW x VREF = 0.4 V x (C_top - C_S) holds.
+* benches/cdac_step.sp measures beta and the ELD step on this schematic.
 *
-* Drivers: every switch gate is driven by a kit cell (sg13g2_stdcell, VDD supply). The C_S bottom-plate
-* halves have separate PMOS (to VREF) and NMOS (to VSS) gates so that both are off while the
-* transmission gate to V_L conducts. Reference switches: PMOS from VREF (1.0 V, gate at 0: 1.0 V of
-* drive), NMOS to VSS (gate at VDD).
+* Drivers: every switch gate is driven by a kit cell (sg13g2_stdcell, VDD supply). Reference
+* switches: PMOS from VREF (1.0 V, gate at 0: 1.0 V of drive), NMOS to VSS (gate at VDD).
 
 .subckt cdac VDD VSS VREF VINP VINN VLP VLN TRK B3 B2 B1 B0 SU2 SD2 SU1 SD1 SU0 SD0 TOPP TOPN BPD
-
 
 * ---- sequencing logic (kit cells, VDD supply) ----
 * TRKT: top-plate switch gates, straight from TRK (one buf_2): the top plates open first.
@@ -56,21 +49,18 @@ XBTT TRKT TRK VDD VSS sg13g2_buf_2
 XBT1 T1 TRK VDD VSS sg13g2_buf_1
 XBTG TGN T1 VDD VSS sg13g2_buf_4
 XITG TGP T1 VDD VSS sg13g2_inv_4
-* RS (reference switches enabled) = not (TRK or T1): RS rises through nor2_2 and buf_8 after T1 has
-* fallen, later than the TGs open (T1 through buf_4): break before make at TRK fall; RS falls as
-* soon as TRK rises, and the TGs close only after T1 has risen: break before make at TRK rise.
-* RS and RSB each drive about 30 kit-gate inputs and the fixed halves' switches (about 60 fF):
-* buf_8 / inv_8 keep their edges near 50 ps.
+* RS (reference switches enabled) = not (TRK or T1): RS rises after T1 has fallen, later than the
+* transmission gates open (T1 through buf_4): break before make at TRK fall; RS falls as soon as TRK
+* rises, and the gates close only after T1 has risen: break before make at TRK rise.
+* RS drives 14 kit-gate inputs and the fixed parts' NMOS switches (about 40 fF): buf_8.
 XNRS RS0 TRK T1 VDD VSS sg13g2_nor2_2
 XBRS RS RS0 VDD VSS sg13g2_buf_8
-XIRS RSB RS0 VDD VSS sg13g2_inv_8
 * BPD: RS through three kit buffers (buf_1, buf_1, buf_2): it follows the bottom-plate drivers (one
 * kit gate after RS, then the switch, tau < 40 ps) and rises once the bottom plates have moved; it
 * falls with TRK (RS falls as soon as TRK rises).
 XDB1 BPD1 RS VDD VSS sg13g2_buf_1
 XDB2 BPD2 BPD1 VDD VSS sg13g2_buf_1
 XBBP BPD BPD2 VDD VSS sg13g2_buf_2
-
 
 * ======================== p side (TOPP) ========================
 * top-plate switch: NMOS, gate at VDD while TRK is high; VIN 0.10..0.50 V leaves 0.58 V of gate drive
@@ -81,129 +71,87 @@ XTSP TOPP TRKT VINP VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * comparator, about 0.1 fF/um
 CwTOPP TOPP VSS 10f
 
-* C_S group 2: 4 C_u = 40 fF as two halves of 20 fF (cap_cmim 3.599 um square:
-*   1.5 fF/um2 x 3.599^2 + 0.04 fF/um x 4 x 3.599 = 20.00 fF)
-* half A: mid level VREF, to VSS on SD2; half B: mid level VSS, to VREF on SU2.
-* switches sized for tau = R_on x C_half < 40 ps at ss_cold (NMOS 0.6 um, PMOS 2 um per 20 fF);
-* TG to V_L: NMOS 1 um, PMOS 2 um, a few kOhm against 11 ns of tracking.
-XCP2A TOPP BP2A cap_cmim w=3.599u l=3.599u
-XTNP2A BP2A TGN VLP VSS sg13_lv_nmos w=1u l=0.13u
-XTPP2A BP2A TGP VLP VDD sg13_lv_pmos w=2u l=0.13u
-XGPP2A GPP2A SD2 RS VDD VSS sg13g2_nand2b_1
-XGNP2A GNP2A RS SD2 VDD VSS sg13g2_and2_1
-XSPP2A BP2A GPP2A VREF VDD sg13_lv_pmos w=2u l=0.13u
-XSNP2A BP2A GNP2A VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XCP2B TOPP BP2B cap_cmim w=3.599u l=3.599u
-XTNP2B BP2B TGN VLP VSS sg13_lv_nmos w=1u l=0.13u
-XTPP2B BP2B TGP VLP VDD sg13_lv_pmos w=2u l=0.13u
-XGPP2B GPP2B RS SU2 VDD VSS sg13g2_nand2_1
-XGNP2B GNP2B RSB SU2 VDD VSS sg13g2_nor2_1
-XSPP2B BP2B GPP2B VREF VDD sg13_lv_pmos w=2u l=0.13u
-XSNP2B BP2B GNP2B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* C_S group 2: 4 C_u = 40 fF (cap_cmim 5.111 um square: 1.5 fF/um2 x 5.111^2 + 0.16 x 5.111 = 40 fF).
+* Track: on V_L through a transmission gate (NMOS 1 um, PMOS 2 um, a few kOhm against 11 ns).
+* Convert: VREF, and VSS once SD2 moves it down (monotonic switching: only the side that
+* decided high moves). Reference switches NMOS 1.2 um, PMOS 4 um: tau = R_on x 40 fF < 40 ps at ss_cold.
+XCP2 TOPP BP2 cap_cmim w=5.111u l=5.111u
+XTNP2 BP2 TGN VLP VSS sg13_lv_nmos w=1u l=0.13u
+XTPP2 BP2 TGP VLP VDD sg13_lv_pmos w=2u l=0.13u
+* PMOS to VREF on while RS and not SD2: nand2b (Y = !(!A_N & B)); NMOS to VSS on while RS and SD2
+XGPP2 GPP2 SD2 RS VDD VSS sg13g2_nand2b_1
+XGNP2 GNP2 RS SD2 VDD VSS sg13g2_and2_1
+XSPP2 BP2 GPP2 VREF VDD sg13_lv_pmos w=4u l=0.13u
+XSNP2 BP2 GNP2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
-* C_S group 1: 2 C_u = 20 fF as two halves of 10 fF (cap_cmim 2.529 um square:
-*   1.5 fF/um2 x 2.529^2 + 0.04 fF/um x 4 x 2.529 = 10.00 fF)
-* half A: mid level VREF, to VSS on SD1; half B: mid level VSS, to VREF on SU1.
-* switches sized for tau = R_on x C_half < 40 ps at ss_cold (NMOS 0.3 um, PMOS 1 um per 10 fF);
-* TG to V_L: NMOS 0.5 um, PMOS 1 um, a few kOhm against 11 ns of tracking.
-XCP1A TOPP BP1A cap_cmim w=2.529u l=2.529u
-XTNP1A BP1A TGN VLP VSS sg13_lv_nmos w=0.5u l=0.13u
-XTPP1A BP1A TGP VLP VDD sg13_lv_pmos w=1u l=0.13u
-XGPP1A GPP1A SD1 RS VDD VSS sg13g2_nand2b_1
-XGNP1A GNP1A RS SD1 VDD VSS sg13g2_and2_1
-XSPP1A BP1A GPP1A VREF VDD sg13_lv_pmos w=1u l=0.13u
-XSNP1A BP1A GNP1A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XCP1B TOPP BP1B cap_cmim w=2.529u l=2.529u
-XTNP1B BP1B TGN VLP VSS sg13_lv_nmos w=0.5u l=0.13u
-XTPP1B BP1B TGP VLP VDD sg13_lv_pmos w=1u l=0.13u
-XGPP1B GPP1B RS SU1 VDD VSS sg13g2_nand2_1
-XGNP1B GNP1B RSB SU1 VDD VSS sg13g2_nor2_1
-XSPP1B BP1B GPP1B VREF VDD sg13_lv_pmos w=1u l=0.13u
-XSNP1B BP1B GNP1B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* C_S group 1: 2 C_u = 20 fF (cap_cmim 3.599 um square: 1.5 fF/um2 x 3.599^2 + 0.16 x 3.599 = 20 fF).
+* Track: on V_L through a transmission gate (NMOS 0.5 um, PMOS 1 um, a few kOhm against 11 ns).
+* Convert: VREF, and VSS once SD1 moves it down (monotonic switching: only the side that
+* decided high moves). Reference switches NMOS 0.6 um, PMOS 2 um: tau = R_on x 20 fF < 40 ps at ss_cold.
+XCP1 TOPP BP1 cap_cmim w=3.599u l=3.599u
+XTNP1 BP1 TGN VLP VSS sg13_lv_nmos w=0.5u l=0.13u
+XTPP1 BP1 TGP VLP VDD sg13_lv_pmos w=1u l=0.13u
+* PMOS to VREF on while RS and not SD1: nand2b (Y = !(!A_N & B)); NMOS to VSS on while RS and SD1
+XGPP1 GPP1 SD1 RS VDD VSS sg13g2_nand2b_1
+XGNP1 GNP1 RS SD1 VDD VSS sg13g2_and2_1
+XSPP1 BP1 GPP1 VREF VDD sg13_lv_pmos w=2u l=0.13u
+XSNP1 BP1 GNP1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
-* C_S group 0: 1 C_u = 10 fF as two halves of 5 fF (cap_cmim 1.773 um square:
-*   1.5 fF/um2 x 1.773^2 + 0.04 fF/um x 4 x 1.773 = 5.00 fF)
-* half A: mid level VREF, to VSS on SD0; half B: mid level VSS, to VREF on SU0.
-* switches sized for tau = R_on x C_half < 40 ps at ss_cold (NMOS 0.3 um, PMOS 0.5 um per 5 fF);
-* TG to V_L: NMOS 0.3 um, PMOS 0.6 um, a few kOhm against 11 ns of tracking.
-XCP0A TOPP BP0A cap_cmim w=1.773u l=1.773u
-XTNP0A BP0A TGN VLP VSS sg13_lv_nmos w=0.3u l=0.13u
-XTPP0A BP0A TGP VLP VDD sg13_lv_pmos w=0.6u l=0.13u
-XGPP0A GPP0A SD0 RS VDD VSS sg13g2_nand2b_1
-XGNP0A GNP0A RS SD0 VDD VSS sg13g2_and2_1
-XSPP0A BP0A GPP0A VREF VDD sg13_lv_pmos w=0.5u l=0.13u
-XSNP0A BP0A GNP0A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XCP0B TOPP BP0B cap_cmim w=1.773u l=1.773u
-XTNP0B BP0B TGN VLP VSS sg13_lv_nmos w=0.3u l=0.13u
-XTPP0B BP0B TGP VLP VDD sg13_lv_pmos w=0.6u l=0.13u
-XGPP0B GPP0B RS SU0 VDD VSS sg13g2_nand2_1
-XGNP0B GNP0B RSB SU0 VDD VSS sg13g2_nor2_1
-XSPP0B BP0B GPP0B VREF VDD sg13_lv_pmos w=0.5u l=0.13u
-XSNP0B BP0B GNP0B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* C_S group 0: 1 C_u = 10 fF (cap_cmim 2.529 um square: 1.5 fF/um2 x 2.529^2 + 0.16 x 2.529 = 10 fF).
+* Track: on V_L through a transmission gate (NMOS 0.3 um, PMOS 0.6 um, a few kOhm against 11 ns).
+* Convert: VREF, and VSS once SD0 moves it down (monotonic switching: only the side that
+* decided high moves). Reference switches NMOS 0.3 um, PMOS 1 um: tau = R_on x 10 fF < 40 ps at ss_cold.
+XCP0 TOPP BP0 cap_cmim w=2.529u l=2.529u
+XTNP0 BP0 TGN VLP VSS sg13_lv_nmos w=0.3u l=0.13u
+XTPP0 BP0 TGP VLP VDD sg13_lv_pmos w=0.6u l=0.13u
+* PMOS to VREF on while RS and not SD0: nand2b (Y = !(!A_N & B)); NMOS to VSS on while RS and SD0
+XGPP0 GPP0 SD0 RS VDD VSS sg13g2_nand2b_1
+XGNP0 GNP0 RS SD0 VDD VSS sg13g2_and2_1
+XSPP0 BP0 GPP0 VREF VDD sg13_lv_pmos w=1u l=0.13u
+XSNP0 BP0 GNP0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* C_S fixed part: 18.75 - 7 = 11.75 C_u = 117.5 fF as two halves of 58.75 fF (cap_cmim 6.205 um square:
-*   1.5 x 6.205^2 + 0.16 x 6.205 = 58.75 fF); half A to VREF, half B to VSS once TRK has fallen.
-* switches: NMOS 1.5 um, PMOS 4 um (about 1 kOhm x 59 fF = 60 ps at ss_cold, settled well before BPD);
-* TG to V_L: NMOS 3 um, PMOS 6 um.
-XCPFA TOPP BPFA cap_cmim w=6.205u l=6.205u
-XTNPFA BPFA TGN VLP VSS sg13_lv_nmos w=3u l=0.13u
-XTPPFA BPFA TGP VLP VDD sg13_lv_pmos w=6u l=0.13u
-XSPPFA BPFA RSB VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XCPFB TOPP BPFB cap_cmim w=6.205u l=6.205u
-XTNPFB BPFB TGN VLP VSS sg13_lv_nmos w=3u l=0.13u
-XTPPFB BPFB TGP VLP VDD sg13_lv_pmos w=6u l=0.13u
-XSNPFB BPFB RS VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+* C_S fixed part: 18.75 - 7 = 11.75 C_u = 117.5 fF (cap_cmim 8.797 um square). Track: V_L through a
+* transmission gate (NMOS 3 um, PMOS 6 um); convert: VSS (NMOS 3 um, about 0.5 kOhm x 117.5 fF = 60 ps
+* at ss_cold, settled well before BPD).
+XCPF TOPP BPF cap_cmim w=8.797u l=8.797u
+XTNPF BPF TGN VLP VSS sg13_lv_nmos w=3u l=0.13u
+XTPPF BPF TGP VLP VDD sg13_lv_pmos w=6u l=0.13u
+XSNPF BPF RS VSS VSS sg13_lv_nmos w=3u l=0.13u
 
-* C_ESW bit 3: 8 C_e = 39.2 fF as two halves of 19.6 fF (cap_cmim 3.562 um square: 19.60 fF).
-* track: both halves at VREF for B3 = 1, at VSS for B3 = 0; convert: half A VREF, half B VSS.
-* driver: one kit gate drives both devices of a VREF/VSS inverter (NMOS 0.6 um, PMOS 2 um).
-XEP3A TOPP EP3A cap_cmim w=3.562u l=3.562u
-XGEP3A GEP3A RS B3 VDD VSS sg13g2_nor2_1
-XEPP3A EP3A GEP3A VREF VDD sg13_lv_pmos w=2u l=0.13u
-XENP3A EP3A GEP3A VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XEP3B TOPP EP3B cap_cmim w=3.562u l=3.562u
-XGEP3B GEP3B RSB B3 VDD VSS sg13g2_nand2_1
-XEPP3B EP3B GEP3B VREF VDD sg13_lv_pmos w=2u l=0.13u
-XENP3B EP3B GEP3B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* C_ESW bit 3: 8 C_e = 39.2 fF (cap_cmim 5.059 um square). Track: VREF for B3 = 1, VSS for 0;
+* convert: VREF. A VREF/VSS inverter (PMOS 2 um, NMOS 0.6 um) whose input is high only in
+* track with B3 = 0: nor2(RS, B3).
+XGEP3 GEP3 RS B3 VDD VSS sg13g2_nor2_1
+XEP3 TOPP EP3 cap_cmim w=5.059u l=5.059u
+XEPP3 EP3 GEP3 VREF VDD sg13_lv_pmos w=2u l=0.13u
+XENP3 EP3 GEP3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
-* C_ESW bit 2: 4 C_e = 19.6 fF as two halves of 9.8 fF (cap_cmim 2.503 um square: 9.80 fF).
-* track: both halves at VREF for B2 = 1, at VSS for B2 = 0; convert: half A VREF, half B VSS.
-* driver: one kit gate drives both devices of a VREF/VSS inverter (NMOS 0.3 um, PMOS 1 um).
-XEP2A TOPP EP2A cap_cmim w=2.503u l=2.503u
-XGEP2A GEP2A RS B2 VDD VSS sg13g2_nor2_1
-XEPP2A EP2A GEP2A VREF VDD sg13_lv_pmos w=1u l=0.13u
-XENP2A EP2A GEP2A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XEP2B TOPP EP2B cap_cmim w=2.503u l=2.503u
-XGEP2B GEP2B RSB B2 VDD VSS sg13g2_nand2_1
-XEPP2B EP2B GEP2B VREF VDD sg13_lv_pmos w=1u l=0.13u
-XENP2B EP2B GEP2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* C_ESW bit 2: 4 C_e = 19.6 fF (cap_cmim 3.562 um square). Track: VREF for B2 = 1, VSS for 0;
+* convert: VREF. A VREF/VSS inverter (PMOS 1 um, NMOS 0.3 um) whose input is high only in
+* track with B2 = 0: nor2(RS, B2).
+XGEP2 GEP2 RS B2 VDD VSS sg13g2_nor2_1
+XEP2 TOPP EP2 cap_cmim w=3.562u l=3.562u
+XEPP2 EP2 GEP2 VREF VDD sg13_lv_pmos w=1u l=0.13u
+XENP2 EP2 GEP2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* C_ESW bit 1: 2 C_e = 9.8 fF as two halves of 4.9 fF (cap_cmim 1.755 um square: 4.90 fF).
-* track: both halves at VREF for B1 = 1, at VSS for B1 = 0; convert: half A VREF, half B VSS.
-* driver: one kit gate drives both devices of a VREF/VSS inverter (NMOS 0.3 um, PMOS 0.5 um).
-XEP1A TOPP EP1A cap_cmim w=1.755u l=1.755u
-XGEP1A GEP1A RS B1 VDD VSS sg13g2_nor2_1
-XEPP1A EP1A GEP1A VREF VDD sg13_lv_pmos w=0.5u l=0.13u
-XENP1A EP1A GEP1A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XEP1B TOPP EP1B cap_cmim w=1.755u l=1.755u
-XGEP1B GEP1B RSB B1 VDD VSS sg13g2_nand2_1
-XEPP1B EP1B GEP1B VREF VDD sg13_lv_pmos w=0.5u l=0.13u
-XENP1B EP1B GEP1B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* C_ESW bit 1: 2 C_e = 9.8 fF (cap_cmim 2.503 um square). Track: VREF for B1 = 1, VSS for 0;
+* convert: VREF. A VREF/VSS inverter (PMOS 0.5 um, NMOS 0.3 um) whose input is high only in
+* track with B1 = 0: nor2(RS, B1).
+XGEP1 GEP1 RS B1 VDD VSS sg13g2_nor2_1
+XEP1 TOPP EP1 cap_cmim w=2.503u l=2.503u
+XEPP1 EP1 GEP1 VREF VDD sg13_lv_pmos w=0.5u l=0.13u
+XENP1 EP1 GEP1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* C_ESW bit 0: 1 C_e = 4.9 fF as two halves of 2.45 fF (cap_cmim 1.226 um square: 2.45 fF).
-* track: both halves at VREF for B0 = 1, at VSS for B0 = 0; convert: half A VREF, half B VSS.
-* driver: one kit gate drives both devices of a VREF/VSS inverter (NMOS 0.3 um, PMOS 0.5 um).
-XEP0A TOPP EP0A cap_cmim w=1.226u l=1.226u
-XGEP0A GEP0A RS B0 VDD VSS sg13g2_nor2_1
-XEPP0A EP0A GEP0A VREF VDD sg13_lv_pmos w=0.5u l=0.13u
-XENP0A EP0A GEP0A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XEP0B TOPP EP0B cap_cmim w=1.226u l=1.226u
-XGEP0B GEP0B RSB B0 VDD VSS sg13g2_nand2_1
-XEPP0B EP0B GEP0B VREF VDD sg13_lv_pmos w=0.5u l=0.13u
-XENP0B EP0B GEP0B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* C_ESW bit 0: 1 C_e = 4.9 fF (cap_cmim 1.755 um square). Track: VREF for B0 = 1, VSS for 0;
+* convert: VREF. A VREF/VSS inverter (PMOS 0.5 um, NMOS 0.3 um) whose input is high only in
+* track with B0 = 0: nor2(RS, B0).
+XGEP0 GEP0 RS B0 VDD VSS sg13g2_nor2_1
+XEP0 TOPP EP0 cap_cmim w=1.755u l=1.755u
+XEPP0 EP0 GEP0 VREF VDD sg13_lv_pmos w=0.5u l=0.13u
+XENP0 EP0 GEP0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * C_ELDC fixed part to VSS: C_top - C_S - C_ESW - comparator - switch - wire
-*   = 371.25 - 187.5 - 73.5 - 11.5 - 3 - 10 = 85.75 fF; drawn 85.75 fF (cap_cmim 7.508 um square: 85.75 fF)
+*   = 371.25 - 187.5 - 73.5 - 11.5 - 3 - 10 = 85.75 fF (cap_cmim 7.508 um square)
 XEFP TOPP VSS cap_cmim w=7.508u l=7.508u
 
 * ======================== n side (TOPN) ========================
@@ -215,128 +163,86 @@ XTSN TOPN TRKT VINN VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * comparator, about 0.1 fF/um
 CwTOPN TOPN VSS 10f
 
-* C_S group 2: 4 C_u = 40 fF as two halves of 20 fF (cap_cmim 3.599 um square:
-*   1.5 fF/um2 x 3.599^2 + 0.04 fF/um x 4 x 3.599 = 20.00 fF)
-* half A: mid level VREF, to VSS on SU2; half B: mid level VSS, to VREF on SD2.
-* switches sized for tau = R_on x C_half < 40 ps at ss_cold (NMOS 0.6 um, PMOS 2 um per 20 fF);
-* TG to V_L: NMOS 1 um, PMOS 2 um, a few kOhm against 11 ns of tracking.
-XCN2A TOPN BN2A cap_cmim w=3.599u l=3.599u
-XTNN2A BN2A TGN VLN VSS sg13_lv_nmos w=1u l=0.13u
-XTPN2A BN2A TGP VLN VDD sg13_lv_pmos w=2u l=0.13u
-XGPN2A GPN2A SU2 RS VDD VSS sg13g2_nand2b_1
-XGNN2A GNN2A RS SU2 VDD VSS sg13g2_and2_1
-XSPN2A BN2A GPN2A VREF VDD sg13_lv_pmos w=2u l=0.13u
-XSNN2A BN2A GNN2A VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XCN2B TOPN BN2B cap_cmim w=3.599u l=3.599u
-XTNN2B BN2B TGN VLN VSS sg13_lv_nmos w=1u l=0.13u
-XTPN2B BN2B TGP VLN VDD sg13_lv_pmos w=2u l=0.13u
-XGPN2B GPN2B RS SD2 VDD VSS sg13g2_nand2_1
-XGNN2B GNN2B RSB SD2 VDD VSS sg13g2_nor2_1
-XSPN2B BN2B GPN2B VREF VDD sg13_lv_pmos w=2u l=0.13u
-XSNN2B BN2B GNN2B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* C_S group 2: 4 C_u = 40 fF (cap_cmim 5.111 um square: 1.5 fF/um2 x 5.111^2 + 0.16 x 5.111 = 40 fF).
+* Track: on V_L through a transmission gate (NMOS 1 um, PMOS 2 um, a few kOhm against 11 ns).
+* Convert: VREF, and VSS once SU2 moves it down (monotonic switching: only the side that
+* decided high moves). Reference switches NMOS 1.2 um, PMOS 4 um: tau = R_on x 40 fF < 40 ps at ss_cold.
+XCN2 TOPN BN2 cap_cmim w=5.111u l=5.111u
+XTNN2 BN2 TGN VLN VSS sg13_lv_nmos w=1u l=0.13u
+XTPN2 BN2 TGP VLN VDD sg13_lv_pmos w=2u l=0.13u
+* PMOS to VREF on while RS and not SU2: nand2b (Y = !(!A_N & B)); NMOS to VSS on while RS and SU2
+XGPN2 GPN2 SU2 RS VDD VSS sg13g2_nand2b_1
+XGNN2 GNN2 RS SU2 VDD VSS sg13g2_and2_1
+XSPN2 BN2 GPN2 VREF VDD sg13_lv_pmos w=4u l=0.13u
+XSNN2 BN2 GNN2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
-* C_S group 1: 2 C_u = 20 fF as two halves of 10 fF (cap_cmim 2.529 um square:
-*   1.5 fF/um2 x 2.529^2 + 0.04 fF/um x 4 x 2.529 = 10.00 fF)
-* half A: mid level VREF, to VSS on SU1; half B: mid level VSS, to VREF on SD1.
-* switches sized for tau = R_on x C_half < 40 ps at ss_cold (NMOS 0.3 um, PMOS 1 um per 10 fF);
-* TG to V_L: NMOS 0.5 um, PMOS 1 um, a few kOhm against 11 ns of tracking.
-XCN1A TOPN BN1A cap_cmim w=2.529u l=2.529u
-XTNN1A BN1A TGN VLN VSS sg13_lv_nmos w=0.5u l=0.13u
-XTPN1A BN1A TGP VLN VDD sg13_lv_pmos w=1u l=0.13u
-XGPN1A GPN1A SU1 RS VDD VSS sg13g2_nand2b_1
-XGNN1A GNN1A RS SU1 VDD VSS sg13g2_and2_1
-XSPN1A BN1A GPN1A VREF VDD sg13_lv_pmos w=1u l=0.13u
-XSNN1A BN1A GNN1A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XCN1B TOPN BN1B cap_cmim w=2.529u l=2.529u
-XTNN1B BN1B TGN VLN VSS sg13_lv_nmos w=0.5u l=0.13u
-XTPN1B BN1B TGP VLN VDD sg13_lv_pmos w=1u l=0.13u
-XGPN1B GPN1B RS SD1 VDD VSS sg13g2_nand2_1
-XGNN1B GNN1B RSB SD1 VDD VSS sg13g2_nor2_1
-XSPN1B BN1B GPN1B VREF VDD sg13_lv_pmos w=1u l=0.13u
-XSNN1B BN1B GNN1B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* C_S group 1: 2 C_u = 20 fF (cap_cmim 3.599 um square: 1.5 fF/um2 x 3.599^2 + 0.16 x 3.599 = 20 fF).
+* Track: on V_L through a transmission gate (NMOS 0.5 um, PMOS 1 um, a few kOhm against 11 ns).
+* Convert: VREF, and VSS once SU1 moves it down (monotonic switching: only the side that
+* decided high moves). Reference switches NMOS 0.6 um, PMOS 2 um: tau = R_on x 20 fF < 40 ps at ss_cold.
+XCN1 TOPN BN1 cap_cmim w=3.599u l=3.599u
+XTNN1 BN1 TGN VLN VSS sg13_lv_nmos w=0.5u l=0.13u
+XTPN1 BN1 TGP VLN VDD sg13_lv_pmos w=1u l=0.13u
+* PMOS to VREF on while RS and not SU1: nand2b (Y = !(!A_N & B)); NMOS to VSS on while RS and SU1
+XGPN1 GPN1 SU1 RS VDD VSS sg13g2_nand2b_1
+XGNN1 GNN1 RS SU1 VDD VSS sg13g2_and2_1
+XSPN1 BN1 GPN1 VREF VDD sg13_lv_pmos w=2u l=0.13u
+XSNN1 BN1 GNN1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
-* C_S group 0: 1 C_u = 10 fF as two halves of 5 fF (cap_cmim 1.773 um square:
-*   1.5 fF/um2 x 1.773^2 + 0.04 fF/um x 4 x 1.773 = 5.00 fF)
-* half A: mid level VREF, to VSS on SU0; half B: mid level VSS, to VREF on SD0.
-* switches sized for tau = R_on x C_half < 40 ps at ss_cold (NMOS 0.3 um, PMOS 0.5 um per 5 fF);
-* TG to V_L: NMOS 0.3 um, PMOS 0.6 um, a few kOhm against 11 ns of tracking.
-XCN0A TOPN BN0A cap_cmim w=1.773u l=1.773u
-XTNN0A BN0A TGN VLN VSS sg13_lv_nmos w=0.3u l=0.13u
-XTPN0A BN0A TGP VLN VDD sg13_lv_pmos w=0.6u l=0.13u
-XGPN0A GPN0A SU0 RS VDD VSS sg13g2_nand2b_1
-XGNN0A GNN0A RS SU0 VDD VSS sg13g2_and2_1
-XSPN0A BN0A GPN0A VREF VDD sg13_lv_pmos w=0.5u l=0.13u
-XSNN0A BN0A GNN0A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XCN0B TOPN BN0B cap_cmim w=1.773u l=1.773u
-XTNN0B BN0B TGN VLN VSS sg13_lv_nmos w=0.3u l=0.13u
-XTPN0B BN0B TGP VLN VDD sg13_lv_pmos w=0.6u l=0.13u
-XGPN0B GPN0B RS SD0 VDD VSS sg13g2_nand2_1
-XGNN0B GNN0B RSB SD0 VDD VSS sg13g2_nor2_1
-XSPN0B BN0B GPN0B VREF VDD sg13_lv_pmos w=0.5u l=0.13u
-XSNN0B BN0B GNN0B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* C_S group 0: 1 C_u = 10 fF (cap_cmim 2.529 um square: 1.5 fF/um2 x 2.529^2 + 0.16 x 2.529 = 10 fF).
+* Track: on V_L through a transmission gate (NMOS 0.3 um, PMOS 0.6 um, a few kOhm against 11 ns).
+* Convert: VREF, and VSS once SU0 moves it down (monotonic switching: only the side that
+* decided high moves). Reference switches NMOS 0.3 um, PMOS 1 um: tau = R_on x 10 fF < 40 ps at ss_cold.
+XCN0 TOPN BN0 cap_cmim w=2.529u l=2.529u
+XTNN0 BN0 TGN VLN VSS sg13_lv_nmos w=0.3u l=0.13u
+XTPN0 BN0 TGP VLN VDD sg13_lv_pmos w=0.6u l=0.13u
+* PMOS to VREF on while RS and not SU0: nand2b (Y = !(!A_N & B)); NMOS to VSS on while RS and SU0
+XGPN0 GPN0 SU0 RS VDD VSS sg13g2_nand2b_1
+XGNN0 GNN0 RS SU0 VDD VSS sg13g2_and2_1
+XSPN0 BN0 GPN0 VREF VDD sg13_lv_pmos w=1u l=0.13u
+XSNN0 BN0 GNN0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* C_S fixed part: 18.75 - 7 = 11.75 C_u = 117.5 fF as two halves of 58.75 fF (cap_cmim 6.205 um square:
-*   1.5 x 6.205^2 + 0.16 x 6.205 = 58.75 fF); half A to VREF, half B to VSS once TRK has fallen.
-* switches: NMOS 1.5 um, PMOS 4 um (about 1 kOhm x 59 fF = 60 ps at ss_cold, settled well before BPD);
-* TG to V_L: NMOS 3 um, PMOS 6 um.
-XCNFA TOPN BNFA cap_cmim w=6.205u l=6.205u
-XTNNFA BNFA TGN VLN VSS sg13_lv_nmos w=3u l=0.13u
-XTPNFA BNFA TGP VLN VDD sg13_lv_pmos w=6u l=0.13u
-XSPNFA BNFA RSB VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XCNFB TOPN BNFB cap_cmim w=6.205u l=6.205u
-XTNNFB BNFB TGN VLN VSS sg13_lv_nmos w=3u l=0.13u
-XTPNFB BNFB TGP VLN VDD sg13_lv_pmos w=6u l=0.13u
-XSNNFB BNFB RS VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+* C_S fixed part: 18.75 - 7 = 11.75 C_u = 117.5 fF (cap_cmim 8.797 um square). Track: V_L through a
+* transmission gate (NMOS 3 um, PMOS 6 um); convert: VSS (NMOS 3 um, about 0.5 kOhm x 117.5 fF = 60 ps
+* at ss_cold, settled well before BPD).
+XCNF TOPN BNF cap_cmim w=8.797u l=8.797u
+XTNNF BNF TGN VLN VSS sg13_lv_nmos w=3u l=0.13u
+XTPNF BNF TGP VLN VDD sg13_lv_pmos w=6u l=0.13u
+XSNNF BNF RS VSS VSS sg13_lv_nmos w=3u l=0.13u
 
-* C_ESW bit 3: 8 C_e = 39.2 fF as two halves of 19.6 fF (cap_cmim 3.562 um square: 19.60 fF).
-* track: both halves at VSS for B3 = 1, at VREF for B3 = 0 (the complement); convert: A VREF, B VSS.
-* driver: one kit gate drives both devices of a VREF/VSS inverter (NMOS 0.6 um, PMOS 2 um).
-XEN3A TOPN EN3A cap_cmim w=3.562u l=3.562u
-XGEN3A GEN3A RSB B3 VDD VSS sg13g2_and2_1
-XEPN3A EN3A GEN3A VREF VDD sg13_lv_pmos w=2u l=0.13u
-XENN3A EN3A GEN3A VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XEN3B TOPN EN3B cap_cmim w=3.562u l=3.562u
-XGEN3B GEN3B B3 RSB VDD VSS sg13g2_nand2b_1
-XEPN3B EN3B GEN3B VREF VDD sg13_lv_pmos w=2u l=0.13u
-XENN3B EN3B GEN3B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* C_ESW bit 3: 8 C_e = 39.2 fF (cap_cmim 5.059 um square). Track: VSS for B3 = 1, VREF for 0
+* (the complement); convert: VREF. Inverter input high only in track with B3 = 1:
+* nor2b(A = RS, B_N = B3) = !RS & B3.
+XGEN3 GEN3 RS B3 VDD VSS sg13g2_nor2b_1
+XEN3 TOPN EN3 cap_cmim w=5.059u l=5.059u
+XEPN3 EN3 GEN3 VREF VDD sg13_lv_pmos w=2u l=0.13u
+XENN3 EN3 GEN3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
-* C_ESW bit 2: 4 C_e = 19.6 fF as two halves of 9.8 fF (cap_cmim 2.503 um square: 9.80 fF).
-* track: both halves at VSS for B2 = 1, at VREF for B2 = 0 (the complement); convert: A VREF, B VSS.
-* driver: one kit gate drives both devices of a VREF/VSS inverter (NMOS 0.3 um, PMOS 1 um).
-XEN2A TOPN EN2A cap_cmim w=2.503u l=2.503u
-XGEN2A GEN2A RSB B2 VDD VSS sg13g2_and2_1
-XEPN2A EN2A GEN2A VREF VDD sg13_lv_pmos w=1u l=0.13u
-XENN2A EN2A GEN2A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XEN2B TOPN EN2B cap_cmim w=2.503u l=2.503u
-XGEN2B GEN2B B2 RSB VDD VSS sg13g2_nand2b_1
-XEPN2B EN2B GEN2B VREF VDD sg13_lv_pmos w=1u l=0.13u
-XENN2B EN2B GEN2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* C_ESW bit 2: 4 C_e = 19.6 fF (cap_cmim 3.562 um square). Track: VSS for B2 = 1, VREF for 0
+* (the complement); convert: VREF. Inverter input high only in track with B2 = 1:
+* nor2b(A = RS, B_N = B2) = !RS & B2.
+XGEN2 GEN2 RS B2 VDD VSS sg13g2_nor2b_1
+XEN2 TOPN EN2 cap_cmim w=3.562u l=3.562u
+XEPN2 EN2 GEN2 VREF VDD sg13_lv_pmos w=1u l=0.13u
+XENN2 EN2 GEN2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* C_ESW bit 1: 2 C_e = 9.8 fF as two halves of 4.9 fF (cap_cmim 1.755 um square: 4.90 fF).
-* track: both halves at VSS for B1 = 1, at VREF for B1 = 0 (the complement); convert: A VREF, B VSS.
-* driver: one kit gate drives both devices of a VREF/VSS inverter (NMOS 0.3 um, PMOS 0.5 um).
-XEN1A TOPN EN1A cap_cmim w=1.755u l=1.755u
-XGEN1A GEN1A RSB B1 VDD VSS sg13g2_and2_1
-XEPN1A EN1A GEN1A VREF VDD sg13_lv_pmos w=0.5u l=0.13u
-XENN1A EN1A GEN1A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XEN1B TOPN EN1B cap_cmim w=1.755u l=1.755u
-XGEN1B GEN1B B1 RSB VDD VSS sg13g2_nand2b_1
-XEPN1B EN1B GEN1B VREF VDD sg13_lv_pmos w=0.5u l=0.13u
-XENN1B EN1B GEN1B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* C_ESW bit 1: 2 C_e = 9.8 fF (cap_cmim 2.503 um square). Track: VSS for B1 = 1, VREF for 0
+* (the complement); convert: VREF. Inverter input high only in track with B1 = 1:
+* nor2b(A = RS, B_N = B1) = !RS & B1.
+XGEN1 GEN1 RS B1 VDD VSS sg13g2_nor2b_1
+XEN1 TOPN EN1 cap_cmim w=2.503u l=2.503u
+XEPN1 EN1 GEN1 VREF VDD sg13_lv_pmos w=0.5u l=0.13u
+XENN1 EN1 GEN1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* C_ESW bit 0: 1 C_e = 4.9 fF as two halves of 2.45 fF (cap_cmim 1.226 um square: 2.45 fF).
-* track: both halves at VSS for B0 = 1, at VREF for B0 = 0 (the complement); convert: A VREF, B VSS.
-* driver: one kit gate drives both devices of a VREF/VSS inverter (NMOS 0.3 um, PMOS 0.5 um).
-XEN0A TOPN EN0A cap_cmim w=1.226u l=1.226u
-XGEN0A GEN0A RSB B0 VDD VSS sg13g2_and2_1
-XEPN0A EN0A GEN0A VREF VDD sg13_lv_pmos w=0.5u l=0.13u
-XENN0A EN0A GEN0A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XEN0B TOPN EN0B cap_cmim w=1.226u l=1.226u
-XGEN0B GEN0B B0 RSB VDD VSS sg13g2_nand2b_1
-XEPN0B EN0B GEN0B VREF VDD sg13_lv_pmos w=0.5u l=0.13u
-XENN0B EN0B GEN0B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* C_ESW bit 0: 1 C_e = 4.9 fF (cap_cmim 1.755 um square). Track: VSS for B0 = 1, VREF for 0
+* (the complement); convert: VREF. Inverter input high only in track with B0 = 1:
+* nor2b(A = RS, B_N = B0) = !RS & B0.
+XGEN0 GEN0 RS B0 VDD VSS sg13g2_nor2b_1
+XEN0 TOPN EN0 cap_cmim w=1.755u l=1.755u
+XEPN0 EN0 GEN0 VREF VDD sg13_lv_pmos w=0.5u l=0.13u
+XENN0 EN0 GEN0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * C_ELDC fixed part to VSS: C_top - C_S - C_ESW - comparator - switch - wire
-*   = 371.25 - 187.5 - 73.5 - 11.5 - 3 - 10 = 85.75 fF; drawn 85.75 fF (cap_cmim 7.508 um square: 85.75 fF)
+*   = 371.25 - 187.5 - 73.5 - 11.5 - 3 - 10 = 85.75 fF (cap_cmim 7.508 um square)
 XEFN TOPN VSS cap_cmim w=7.508u l=7.508u
 .ends cdac

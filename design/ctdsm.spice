@@ -3,9 +3,9 @@
 * Benches .include this file and one view of the SAR logic, which defines the subcircuit sar_ctrl
 * with the same ports: benches/include/sar_ctrl_cosim.spice (the RTL in d_cosim, for the loop
 * decks) or build/logic/sar_ctrl_cells.spice (the yosys netlist of kit cells, for the short
-* benches). Every logic output reaches the analog blocks through a kit buffer, and every analog
-* signal reaches the logic through a kit buffer, so no bridge of the d_cosim view drives or
-* loads an analog node. Blocks and the cycle are described in docs/blocks.md.
+* benches). Every logic output drives a kit cell at transistor level and every logic input comes
+* from one, so no bridge of the d_cosim view drives or loads an analog node. Blocks and the cycle
+* are described in docs/blocks.md.
 *
 * Ports: VINP VINN (input, 0.30 V common mode, 0.8 Vpp differential full scale), CLK (40 MHz),
 * VREF (1.00 V), PD (high = power-down), D3..D0 (code, changes at the CLK falling edge),
@@ -15,8 +15,6 @@
 
 * -- clock gate at the macro input (design-review R4): closed while PD is high, so no cell toggles
 XCG GCLK CLK CKEN VDD VSS sg13g2_lgcp_1
-* the RDAC's flip-flops take the code at the CLK falling edge
-XICKN CKN GCLK VDD VSS sg13g2_inv_2
 XBPD PDA PD VDD VSS sg13g2_buf_2
 
 * -- SAR quantizer with its logic (the block that the sarq bench measures alone)
@@ -29,7 +27,7 @@ XOTA VDD VSS PDA VREF XP XN YN YP VBP VBN ota
 XSAB VDD VSS VINP VINN XP XN YP YN RSTL sab
 
 * -- feedback DAC: the units that go to VREF for a one bit feed XN, so that the DAC subtracts
-XRDAC VDD VSS VREF PDA CKN Q3 Q2 Q1 Q0 XN XP B3 B2 B1 B0 rdac
+XRDAC VDD VSS VREF PDA GCLK Q3 Q2 Q1 Q0 XN XP B3 B2 B1 B0 rdac
 
 * -- outputs
 XBD3 D3 B3 VDD VSS sg13g2_buf_2
@@ -47,26 +45,17 @@ CwYN YN VSS 40f
 * SAR quantizer: CDAC with the charge-domain residual ELD compensation, double-tail comparator and
 * the SAR logic behind kit buffers. B3..B0 are the RDAC's latched bits (D[n-1] during track).
 .subckt ctdsm_sarq VDD VSS VREF VINP VINN VLP VLN B3 B2 B1 B0 GCLK PDA Q3 Q2 Q1 Q0 RSTL VALID CKEN
-* SAR logic and its kit-cell interface
-XLOGIC GCLK PDA RDYL CMPL BPDL TRKL CMPCKL SU2L SD2L SU1L SD1L SU0L SD0L Q3L Q2L Q1L Q0L RSTLL VALIDL CKENL VDD VSS sar_ctrl
-XBRDY RDYL RDY VDD VSS sg13g2_buf_1
-XBCMP CMPL OUTP VDD VSS sg13g2_buf_1
-XBBPD BPDL BPD VDD VSS sg13g2_buf_1
-XBTRK TRK TRKL VDD VSS sg13g2_buf_4
-XBCCK CMPCK CMPCKL VDD VSS sg13g2_buf_2
-XBSU2 SU2 SU2L VDD VSS sg13g2_buf_1
-XBSD2 SD2 SD2L VDD VSS sg13g2_buf_1
-XBSU1 SU1 SU1L VDD VSS sg13g2_buf_1
-XBSD1 SD1 SD1L VDD VSS sg13g2_buf_1
-XBSU0 SU0 SU0L VDD VSS sg13g2_buf_1
-XBSD0 SD0 SD0L VDD VSS sg13g2_buf_1
-XBQ3 Q3 Q3L VDD VSS sg13g2_buf_1
-XBQ2 Q2 Q2L VDD VSS sg13g2_buf_1
-XBQ1 Q1 Q1L VDD VSS sg13g2_buf_1
-XBQ0 Q0 Q0L VDD VSS sg13g2_buf_1
+* SAR logic. Its inputs RDY, CMP (= OUTP) and BPD are outputs of kit cells inside the comparator and
+* the cdac; its outputs drive kit-cell inputs inside the cdac (TRK, SU/SD), the comparator (CMPCK),
+* the rdac (Q) and the clock gate (CKEN), so every bridge of the d_cosim view meets a kit cell. RSTL,
+* which drives the filter's reset switches, and VALID, an output of the macro, get kit buffers.
+XLOGIC GCLK PDA RDY OUTP BPD TRK CMPCK SU2 SD2 SU1 SD1 SU0 SD0 Q3 Q2 Q1 Q0 RSTLL VALIDL CKEN VDD VSS sar_ctrl
 XBRST RSTL RSTLL VDD VSS sg13g2_buf_1
-XBCKE CKEN CKENL VDD VSS sg13g2_buf_1
 XBVAL VALID VALIDL VDD VSS sg13g2_buf_2
+* estimated wiring between the logic and the quantizer (about 30 um each)
+CwRDY RDY VSS 3f
+CwCMP OUTP VSS 3f
+CwBPD BPD VSS 3f
 
 XCDAC VDD VSS VREF VINP VINN VLP VLN TRK B3 B2 B1 B0 SU2 SD2 SU1 SD1 SU0 SD0 TOPP TOPN BPD cdac
 XCMP VDD VSS TOPP TOPN CMPCK OUTP OUTN RDY comparator

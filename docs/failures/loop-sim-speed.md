@@ -1,0 +1,26 @@
+# The whole-loop transient ran at 35-60 s a cycle
+
+Seen: the first loop_dc deck (schematic, tt, d_cosim logic) took 7 min 46 s for the first 0.2 us
+and 7 min 5 s for 0.4 us with KLU; a 288-cycle record would have taken about 3 hours.
+
+Cause: ngspice's accounting (`.option acct`, runs of 0.15-0.4 us) showed 90 % of the time in
+device evaluation: about 9 us a PSP MOSFET evaluation (a 200-device test: 9.2 us, against 1.4 us
+for an rppd), 773 MOSFETs in the netlist, 4.8 Newton iterations a time point and about 700 time
+points a cycle. XSPICE devices (the d_cosim bridges) make ngspice lower trtol from 7 to 1; raising
+it again (`set xtrtol=7`) stops the run with a time reversal in the Icarus shim.
+
+Fix, in the circuit:
+- cdac: monotonic switching (each SAR step moves one side's group from VREF to VSS) and single
+  reference levels for C_ESW (to VREF) and the fixed part of C_S (to VSS), so that no capacitor is
+  split in halves: 330 MOSFETs to about 170, with the same differential steps (cdac_step: beta
+  0.974, the ELD step -13.2 mV at code 8, BPD 0.45 ns at tt).
+- rdac: one switch pair a group, 2^i unit switches wide (the same series resistance for every unit),
+  and kit latches in place of flip-flops: 264 MOSFETs to 172.
+- the kit buffers between the logic and the analog blocks went where the blocks' own kit cells
+  already meet the logic (RSTL and VALID keep theirs).
+And in the decks of the long transients: KLU, reltol 2e-3, abstol 100 pA, vntol 10 uV, chgtol
+0.1 fC, which cut the time points to about 250 a cycle.
+
+Result: 7 min 48 s for 1.6 us (60 cycles with power-down and wake-up) at tt, about 7.5 s a cycle;
+the loop tracked a 0.25 FS DC input with codes 9 and 10 from cycle 21. A 288-cycle run still takes
+about 36 minutes, not the 6 minutes planned.
