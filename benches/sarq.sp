@@ -45,13 +45,15 @@ CVAL valid 0 10f
 CCKE cken 0 5f
 VCOND1 cvdd 0 {vdd}
 * Simulator settings of the long transients, chosen for run time (docs/failures/loop-sim-speed.md):
-* KLU, and tolerances of 0.2 % (reltol), 100 pA, 10 uV and 0.1 fC. They override the project's
-* reltol of 1e-4; no whole record of this bench has been compared with a run at 1e-4.
+* KLU, reltol 1e-3 (ngspice's default), abstol 100 pA, vntol 10 uV. They override the project's
+* reltol of 1e-4; no whole record of this bench has been compared with a run at 1e-4. (reltol 2e-3
+* stopped a loop_dc run at 1.40 us, and chgtol 0.1 fC the benches with the logic on transistors at
+* 0.1 us, with 'timestep too small'.)
 .options klu
-.option reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
+.option reltol=1e-3 abstol=1e-10 vntol=1e-5
 .control
 save v(gclk) v(xq.rdy) v(q3) v(q2) v(q1) v(q0) v(cvdd)
-tran 20p 1.83u
+tran 0.2n 1.83u
 let cv = v(cvdd)[0]
 echo "$&cv" > sarq_conditions.txt
 wrdata sarq.txt v(gclk) v(xq.rdy) v(q3) v(q2) v(q1) v(q0)

@@ -18,9 +18,19 @@ Fix, in the circuit:
   and kit latches in place of flip-flops: 264 MOSFETs to 172.
 - the kit buffers between the logic and the analog blocks went where the blocks' own kit cells
   already meet the logic (RSTL and VALID keep theirs).
-And in the decks of the long transients: KLU, reltol 2e-3, abstol 100 pA, vntol 10 uV, chgtol
-0.1 fC, which cut the time points to about 250 a cycle.
+And in the decks of the long transients: KLU, abstol 100 pA, vntol 10 uV (chgtol 0.1 fC as well
+stopped the benches with the logic on transistors at the first clock edge, 0.1 us, with 'timestep
+too small' at the supply node; at ngspice's 0.01 fC they pass it).
 
-Result: 7 min 48 s for 1.6 us (60 cycles with power-down and wake-up) at tt, about 7.5 s a cycle;
-the loop tracked a 0.25 FS DC input with codes 9 and 10 from cycle 21. A 288-cycle run still takes
-about 36 minutes, not the 6 minutes planned.
+With reltol 2e-3 as well the time points fell to about 250 a cycle (7 min 48 s for 1.6 us, 60
+cycles with power-down and wake-up, at tt; the loop tracked a 0.25 FS DC input with codes 9 and 10
+from cycle 21), but a 0.5 FS run stopped at 1.40457 us with 'timestep too small', at the fourth
+comparator decision of cycle 53, and did so again at the same instant with SPARSE in place of KLU,
+with rshunt 1e12 and with gmin 1e-10 (with method=trap it stopped earlier, at 1.205 us). With reltol back at 1e-3 (abstol, vntol and chgtol relaxed) the
+same run passed that point: 9 min 4 s for 1.45 us, about 9.7 s a cycle. With every tolerance at
+ngspice's default it passed too, at about 21 s a cycle.
+
+Still open: a 288-cycle run takes about 47 minutes and the 560-cycle sine record about 90, not the
+6 minutes planned; CI runs them in parallel. A shorter sine record was tried first on a throwaway
+discrete-time sketch of the loop (not committed; the project's model is not built yet): a 256-point record scattered from 48 to 72 dB over four start points, against
+67.8-70.8 dB for 512 points and 70.7 dB for 8192), so the record stays at 512.
