@@ -76,6 +76,8 @@ logic-check: logic
 #   make sarq-plan  the sarq bench's test plan (scripts/sarq_plan.py -> benches/include/sarq_plan.*)
 #   make sim        the main job: the whole modulator on transistors at typical (loop_sine, loop_dc)
 #   make test       what CI runs: logic views, logic bench, pytest, signoff run, signoff/pending
+# signoff runs 12 benches side by side on the 8 cores: the 9 loop_dc runs come first in the
+# specification's row order, and 12 lets the 90-minute loop_sine run start with them.
 # =============================================================================================
 PYTHON ?= python3
 
@@ -97,7 +99,7 @@ pytest:
 
 signoff: logic
 	@start=$$(date +%s); \
-	signoff run signoff/ctdsm.toml > build/signoff_run.log 2>&1; rc=$$?; \
+	signoff run -j 12 signoff/ctdsm.toml > build/signoff_run.log 2>&1; rc=$$?; \
 	cat build/signoff_run.log; \
 	echo "signoff run took $$(( ($$(date +%s) - start) / 60 )) minutes"; \
 	$(PYTHON) scripts/bench_times.py build/signoff/ctdsm || rc=1; \

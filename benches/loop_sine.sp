@@ -22,12 +22,12 @@ CD0 d0 0 10f
 CVAL valid 0 10f
 VCOND1 cvdd 0 {vdd}
 * Simulator settings of the long transients, chosen for run time (docs/failures/loop-sim-speed.md):
-* KLU, reltol 1e-3 (ngspice's default), abstol 100 pA, vntol 10 uV. They override the project's
-* reltol of 1e-4; no whole record of this bench has been compared with a run at 1e-4. (reltol 2e-3
-* stopped a loop_dc run at 1.40 us, and chgtol 0.1 fC the benches with the logic on transistors at
-* 0.1 us, with 'timestep too small'.)
+* KLU, reltol 1e-3 (ngspice's default), abstol 100 pA, vntol 10 uV, chgtol 0.1 fC. They override
+* the project's reltol of 1e-4; no whole record of this bench has been compared with a run at 1e-4.
+* (reltol 2e-3 stopped a loop_dc run at 1.40 us with 'timestep too small'; chgtol at its default
+* 0.01 fC made the run about twice as long.)
 .options klu
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5
+.option reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
 .control
 save v(clk) v(pd) v(d3) v(d2) v(d1) v(d0) v(valid) v(xdut.rstl) v(xdut.yp) v(xdut.yn) v(cvdd)
 tran 0.5n 14.12u

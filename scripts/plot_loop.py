@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""Plot the datasheet's loop curves from a signoff run's folders (matplotlib; not needed by CI).
+
+    python3 scripts/plot_loop.py RUNROOT
+
+RUNROOT is a signoff run's spec folder, e.g. build/signoff/ctdsm/spec. Writes
+docs/img/spectrum_tt.png (the loop_sine record's spectrum at tt) and docs/img/dc_codes_tt.png (the
+codes of the three loop_dc runs at tt, with VALID and the loop reset). The figures come from the
+schematic runs of that folder; the caller names the run in the docs that show them.
+"""
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ctdsm import loop_figures as lf  # noqa: E402
+from ctdsm import measure as m  # noqa: E402
+
+OUT = Path(__file__).resolve().parent.parent / "docs" / "img"
+
+
+def spectrum(folder):
+    t, cols, vdd, _, tone = lf.load(folder)
+    codes, valid, _, _ = lf.per_cycle(t, cols, vdd)
+    start = max(m.first_valid_cycle(valid), 49)
+    x = m.code_to_volts(m.window(codes, start, start + lf.N_SINE - 1))
+    power = np.abs(np.fft.rfft(x - x.mean())) ** 2
+    dbfs = 10 * np.log10(power / power.max() + 1e-30) - 3.0     # the tone is at -3 dBFS
+    freq = np.arange(power.size) * 40e6 / x.size
+    sndr = m.sndr_db(x, tone, lf.BAND_BINS)
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    ax.semilogx(freq[1:] / 1e6, dbfs[1:], lw=0.8)
+    ax.axvline(1.25, color="k", ls="--", lw=0.8)
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("dBFS")
+    ax.set_title(f"loop_sine at tt, schematic: 512 codes after VALID, SNDR {sndr:.1f} dB", fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    fig.tight_layout()
+    fig.savefig(OUT / "spectrum_tt.png")
+
+
+def dc_codes(folders):
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for folder in folders:
+        t, cols, vdd, vin_fs, _ = lf.load(folder)
+        codes, _, _, _ = lf.per_cycle(t, cols, vdd)
+        ax.plot(np.arange(1, codes.size + 1), codes, lw=0.6, label=f"input {vin_fs:+.1f} FS")
+    ax.axvline(21, color="k", ls=":", lw=0.8)
+    ax.axvline(37, color="k", ls="--", lw=0.8)
+    ax.set_xlabel("cycle after PD release (loop released at 21, VALID at 37)")
+    ax.set_ylabel("code")
+    ax.set_title("loop_dc at tt, schematic", fontsize=9)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / "dc_codes_tt.png")
+
+
+def main():
+    root = Path(sys.argv[1])
+    OUT.mkdir(parents=True, exist_ok=True)
+    spectrum(root / "loop_sine" / "tt")
+    dc_codes(sorted(root.glob("loop_dc/tt_vin_fs_*")))
+
+
+if __name__ == "__main__":
+    main()

@@ -15,12 +15,15 @@ Fix, in the circuit:
   split in halves: 330 MOSFETs to about 170, with the same differential steps (cdac_step: beta
   0.974, the ELD step -13.2 mV at code 8, BPD 0.45 ns at tt).
 - rdac: one switch pair a group, 2^i unit switches wide (the same series resistance for every unit),
-  and kit latches in place of flip-flops: 264 MOSFETs to 172.
+  driven straight by the latched bit or its complement, kit latches without reset in place of
+  flip-flops (in PD the gated clock holds them open and sar_ctrl's Q = 8 passes), and two rail
+  switches that open in PD in place of sixteen gating NAND and NOR cells: 264 MOSFETs to 102.
 - the kit buffers between the logic and the analog blocks went where the blocks' own kit cells
   already meet the logic (RSTL and VALID keep theirs).
-And in the decks of the long transients: KLU, abstol 100 pA, vntol 10 uV (chgtol 0.1 fC as well
-stopped the benches with the logic on transistors at the first clock edge, 0.1 us, with 'timestep
-too small' at the supply node; at ngspice's 0.01 fC they pass it).
+And in the decks of the long transients: KLU, abstol 100 pA, vntol 10 uV, and in the two loop decks
+chgtol 0.1 fC (in the benches with the logic on transistors, power, pd and sarq, chgtol 0.1 fC
+stopped the run at the first clock edge, 0.1 us, with 'timestep too small' at the supply node, so
+they keep ngspice's 0.01 fC; in the loop decks 0.01 fC made a run about twice as long).
 
 With reltol 2e-3 as well the time points fell to about 250 a cycle (7 min 48 s for 1.6 us, 60
 cycles with power-down and wake-up, at tt; the loop tracked a 0.25 FS DC input with codes 9 and 10
