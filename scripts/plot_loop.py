@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Plot the datasheet's loop curves from a signoff run's folders (matplotlib; not needed by CI).
 
-    python3 scripts/plot_loop.py RUNROOT
+    python3 scripts/plot_loop.py RUNROOT [LOOP_DC_RUN ...]
 
 RUNROOT is a signoff run's spec folder, e.g. build/signoff/ctdsm/spec. Writes
-docs/img/spectrum_tt.png (the loop_sine record's spectrum at tt) and docs/img/dc_codes_tt.png (the
-codes of the three loop_dc runs at tt, with VALID and the loop reset). The figures come from the
+docs/img/spectrum_tt.png (the loop_sine record's spectrum at tt) and docs/img/dc_codes.png (the
+codes of the finished loop_dc runs given, with the cycles of loop release and VALID marked). The figures come from the
 schematic runs of that folder; the caller names the run in the docs that show them.
 """
 import sys
@@ -48,22 +48,25 @@ def dc_codes(folders):
     for folder in folders:
         t, cols, vdd, vin_fs, _ = lf.load(folder)
         codes, _, _, _ = lf.per_cycle(t, cols, vdd)
-        ax.plot(np.arange(1, codes.size + 1), codes, lw=0.6, label=f"input {vin_fs:+.1f} FS")
+        ax.plot(np.arange(1, codes.size + 1), codes, lw=0.6, label=f"{Path(folder).name.split('_vin')[0]}, input {vin_fs:+.1f} FS")
     ax.axvline(21, color="k", ls=":", lw=0.8)
     ax.axvline(37, color="k", ls="--", lw=0.8)
     ax.set_xlabel("cycle after PD release (loop released at 21, VALID at 37)")
     ax.set_ylabel("code")
-    ax.set_title("loop_dc at tt, schematic", fontsize=9)
+    ax.set_title("loop_dc, schematic: finished runs", fontsize=9)
     ax.legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(OUT / "dc_codes_tt.png")
+    fig.savefig(OUT / "dc_codes.png")
 
 
 def main():
     root = Path(sys.argv[1])
     OUT.mkdir(parents=True, exist_ok=True)
-    spectrum(root / "loop_sine" / "tt")
-    dc_codes(sorted(root.glob("loop_dc/tt_vin_fs_*")))
+    if len(sys.argv) > 2:                     # the loop_dc run folders to plot, by name
+        dc_codes([root / "loop_dc" / name for name in sys.argv[2:]])
+    else:
+        spectrum(root / "loop_sine" / "tt")
+        dc_codes(sorted(root.glob("loop_dc/tt_vin_fs_*")))
 
 
 if __name__ == "__main__":

@@ -23,12 +23,57 @@ filter carries only shaped quantization error, and no direct feedback DAC is nee
  CLK --> kit clock gate (closed in PD) --> sar_ctrl, RDAC flip-flops
 ```
 
-Ports, common modes and the cycle: `docs/blocks.md`. Top level: `design/ctdsm.spice` (included by
+## Ports (top cell `ctdsm`, design/ctdsm.spice)
+
+| port | dir | meaning |
+|---|---|---|
+| VINP, VINN | in | IF input, 0.8 Vpp differential full scale, common mode 0.30 V (docs/headroom.md); 5 kOhm input resistors and the sampling top plates load it |
+| CLK | in | 40 MHz, 50 % duty. Low: track. Rising edge: sampling. High: SAR window |
+| VREF | in | 1.00 V reference, returned to VSS; feeds the RDAC units and the CDAC bottom plates |
+| PD | in | power-down, high = off, asynchronous; gates CLK at the macro input. **PD must be high while VDD rises** and stay high until VDD is within 1.08-1.32 V: PD is the logic's only reset, and with PD low through the ramp the wake-up counter, VALID and the code register start at random (no bench has ramped the whole macro yet) |
+| D3..D0 | out | code 0-15, changes at the CLK falling edge, read at the rising edge; 8 in power-down and through the loop reset. V(D) = (2D - 15)/15 x 0.4 V |
+| VALID | out | low in power-down and through wake-up; high from cycle 37 after PD falls |
+| VDD, VSS | supply | 1.08-1.32 V, one supply for analog and logic |
+
+Common modes, every block's ports and the cycle: `docs/blocks.md`. Top level: `design/ctdsm.spice` (included by
 the benches). Headroom choices: `docs/headroom.md`. Design review guards: `docs/review.md`.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are **schematic** (every block as transistors, no layout drawn), from the CI run of
+2026-12-19 (`.ci/run` on a clean clone, commit 3da4f6b, ngspice 45, `signoff run`), unless a line says
+otherwise. The full table of every run is `docs/results.md` (generated from that run's
+spec/values.csv). Rows still open, with their reasons: `signoff/pending`.
+
+| row (limit) | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|
+| dc_tracking, loop_dc err_pct (<= 1 % FS; inputs -0.5, 0, +0.5 FS; the values of the finished runs come from their post.log) | 0.23, **no value**, 0.23 | **no value**, 0.05, 0.18 | 0.23, 0.00, 0.23 | open: two of nine runs stopped (docs/failures/loop-timestep.md) |
+| dc_no_fs_run, loop_dc fs_run (<= 7 cycles) | 0, **no value**, 0 | **no value**, 0, 0 | 0, 0, 0 | open: same two runs |
+| wakeup_settled, loop_dc wake_err_pct (<= 1 % FS) | 0.05, **no value**, 0.00 | **no value**, 0.05, 0.05 | 0.05, 0.00, 0.05 | open: same two runs |
+| wakeup_no_overload, loop_dc wake_fs_run (<= 7 cycles) | 1, **no value**, 1 | **no value**, 0, 1 | 2, 0, 1 | open: same two runs |
+| sndr_transistors_tt, loop_sine sndr_db (>= 64 dB, tt) | **no value** | - | - | open: the run stopped at 10.78 us, cycle 428 of 560 (docs/failures/loop-timestep.md) |
+| power_tt, power p_mw (<= 4.5 mW, tt) | **no value** | - | - | open: the run stopped at 1.09 us (docs/failures/power-timestep.md) |
+| pd_current, pd i_ua (<= 10 uA, ff_hot) | - | - | 5.16 | met |
+| sar_spare, sarq spare_ns (>= 1 ns, ss_cold) | - | **no value** | (8.33 at ff_hot, not a row) | open: the run stopped at 0.31 us |
+| comp_offset_sigma (<= 5 mV, 30 samples, tt, 1.08 V) | 3.47 | - | - | met |
+| ota_pm (>= 55 deg) | 103.2 | 107.6 | 101.9 | met |
+| ota_cm_pm (>= 45 deg) | 84.9 | 85.1 | 82.9 | met |
+| bias_startup_time, bias_start t_us (<= 1 us) | 0.061 | 0.085 | 0.077 | met |
+| bias_started, bias_start i_ua (>= 1 uA) | 32.8 | 20.2 | 55.3 | met |
+| sndr_model, model_agreement | - | - | - | not built (the model is a later stage) |
+| logic_bench, logic_reset_known (Icarus, RTL and gates) | 0, 0 | - | - | met |
+| logic_setup_slack, logic_hold_slack, logic_route_clean | - | - | - | not built (no flow script yet) |
+| project: ota_sat_margin (>= 50 mV) | 159 | 86 | 56 | met |
+| project: bias_startup_off, i_start_pct (<= 1 %) | 0.0003 | 0.000001 | 0.038 | met |
+| project: rdac_unit_sigma (<= 0.05 %, 30 samples, tt) | 0.037 | - | - | met |
+| project: loop_release (= cycle 21), vl_peak_dc (<= 300 mV) | 21; 47, **no value**, 44 | **no value**, 54, 48 | 21; 93, 55, 104 | open: same two loop_dc runs |
+| project: sar_codes, sar_complete (no wrong or unfinished code) | **no value** | **no value** | 0 wrong of 30, 0 unfinished (spare 8.33 ns) | open: the tt and ss_cold runs stopped |
+| project: vl_peak_sine, sine_record_after_valid | **no value** | - | - | **no value**_STATE |
+
+Run times in that CI run (8 cores, 12 benches side by side): each 288-cycle loop_dc run 62-67
+minutes of wall time (about 45 minutes of one core), the 560-cycle loop_sine ran 83 minutes before it stopped at cycle 428, the whole
+`signoff run` took 82 minutes. The plan was 6 minutes for a 288-cycle run: docs/failures/loop-sim-speed.md
+says what it takes and why.
 
 ## Use
 
