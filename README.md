@@ -20,7 +20,7 @@ filter carries only shaped quantization error, and no direct feedback DAC is nee
           +--> C_S and C_ELDC top plates (VIN sampled at CLK rise) --> comparator --RDY--> sar_ctrl --> D[3:0]
                C_ESW bottom plates: D[n-1] (the RDAC's latched bits)    (cdac.spice,      (rtl/sar_ctrl.sv)
                                                                          comparator.spice)
- CLK --> kit clock gate (closed in PD) --> sar_ctrl, RDAC flip-flops
+ CLK --> kit clock gate (closed in PD) --> sar_ctrl, RDAC retiming latches
 ```
 
 ## Ports (top cell `ctdsm`, design/ctdsm.spice)
@@ -66,9 +66,9 @@ spec/values.csv). Rows still open, with their reasons: `signoff/pending`.
 | project: ota_sat_margin (>= 50 mV) | 159 | 86 | 56 | met |
 | project: bias_startup_off, i_start_pct (<= 1 %) | 0.0003 | 0.000001 | 0.038 | met |
 | project: rdac_unit_sigma (<= 0.05 %, 30 samples, tt) | 0.037 | - | - | met |
-| project: loop_release (= cycle 21), vl_peak_dc (<= 300 mV) | 21; 47, **no value**, 44 | **no value**, 54, 48 | 21; 93, 55, 104 | open: same two loop_dc runs |
+| project: loop_release (= cycle 21), vl_peak_dc (<= 300 mV) | 21; 47, **no value**, 44 | 21; **no value**, 54, 48 | 21; 93, 55, 104 | open: same two loop_dc runs |
 | project: sar_codes, sar_complete (no wrong or unfinished code) | **no value** | **no value** | 0 wrong of 30, 0 unfinished (spare 8.33 ns) | open: the tt and ss_cold runs stopped |
-| project: vl_peak_sine, sine_record_after_valid | **no value** | - | - | **no value**_STATE |
+| project: vl_peak_sine, sine_record_after_valid | **no value** | - | - | open: the loop_sine run stopped |
 
 Run times in that CI run (8 cores, 12 benches side by side): each 288-cycle loop_dc run 62-67
 minutes of wall time (about 45 minutes of one core), the 560-cycle loop_sine ran 83 minutes before it stopped at cycle 428, the whole
