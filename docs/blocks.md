@@ -12,7 +12,7 @@ the top plate first). Logic-level helpers inside analog blocks are kit cells of 
 |---|---|---|
 | VINP, VINN common mode | 0.30 V | PMOS inputs at ss_cold keep 0.17 V for their tail; NMOS top-plate switches keep 0.58 V of gate drive at 1.08 V |
 | OTA input (virtual ground) common mode | about 0.36 V | set by R_IN to 0.30 V, the RDAC to its VREF/2 mean and R2 to the output common mode |
-| OTA output common mode (V_L) | 0.50 V = VREF/2 | the CDAC mid level, so the C_S bottom plates carry no common-mode step |
+| OTA output common mode (V_L) | 0.50 V = VREF/2 | half of VREF: the C_S bottom plates then move by +-0.5 V when they leave V_L for VREF (SAR groups) or VSS (fixed part), and the top plates' common mode after sampling is 0.335 V (design/cdac.spice) |
 | comparator input common mode | 0.30 V | the top plates follow VIN |
 
 ## Ports
