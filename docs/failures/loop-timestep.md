@@ -15,6 +15,14 @@ passed the 1.40457 us stop; the default chgtol passed the first clock edge of th
 logic on transistors). The XSPICE bridges force trtol to 1, and raising it again is refused by the
 Icarus shim (time reversal).
 
+Tried after that CI run (schematic, `signoff sim sarq` in a copy of the project, nothing committed):
+the V_L source of sarq with 2 ns ramps and no breakpoint where its value stays. The ss_cold run then
+went on to 1.313 us (cycle 49, 0.6 ns after the CLK falling edge, when the transmission gates
+reconnect the C_S bottom plates to V_L) and stopped again at vlp. In the bench vlp has no
+capacitance of its own: the 100 Ohm source is all that takes the bottom plates' charge, where in the
+loop the OTA's output carries about 3 pF of filter capacitance. A load at vlp like the filter's is
+the next thing to try.
+
 Next: find the node at the stop (a raw file of the last nanoseconds, with the comparator's latch
 and the bridges' nodes), try the d_cosim bridges' edges (the dac_bridge ramps of 190 and 110 ps into
 kit-cell inputs) and a comparator latch node with a defined reset path, and, for sarq, ramps on the
