@@ -43,7 +43,8 @@ CwYN YN VSS 40f
 .ends ctdsm
 
 * SAR quantizer: CDAC with the charge-domain residual ELD compensation, double-tail comparator and
-* the SAR logic behind kit buffers. B3..B0 are the RDAC's latched bits (D[n-1] during track).
+* the SAR logic, which meets kit cells on every pin. B3..B0 are the RDAC's latched bits (D[n-1]
+* during track).
 .subckt ctdsm_sarq VDD VSS VREF VINP VINN VLP VLN B3 B2 B1 B0 GCLK PDA Q3 Q2 Q1 Q0 RSTL VALID CKEN
 * SAR logic. Its inputs RDY, CMP (= OUTP) and BPD are outputs of kit cells inside the comparator and
 * the cdac; its outputs drive kit-cell inputs inside the cdac (TRK, SU/SD), the comparator (CMPCK),
