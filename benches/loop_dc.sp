@@ -24,7 +24,7 @@ CVAL valid 0 10f
 * conditions for the post script (vdd, vin_fs, tone bin)
 VCOND1 cvdd 0 {vdd}
 VCOND2 cfs 0 {vin_fs}
-* Simulator settings of the long transients, chosen for run time (docs/failures/loop-sim-speed.md):
+* Simulator settings of the long transients, chosen for run time (doc/failures/loop-sim-speed.md):
 * KLU, reltol 1e-3 (ngspice's default), abstol 100 pA, vntol 10 uV, chgtol 0.1 fC. They override
 * the project's reltol of 1e-4; no whole record of this bench has been compared with a run at 1e-4.
 * (reltol 2e-3 stopped a loop_dc run at 1.40 us with 'timestep too small'; chgtol at its default

@@ -28,7 +28,7 @@ CD2 d2 0 10f
 CD1 d1 0 10f
 CD0 d0 0 10f
 CVAL valid 0 10f
-* Simulator settings of the long transients, chosen for run time (docs/failures/loop-sim-speed.md):
+* Simulator settings of the long transients, chosen for run time (doc/failures/loop-sim-speed.md):
 * KLU, reltol 1e-3 (ngspice's default), abstol 100 pA, vntol 10 uV. They override the project's
 * reltol of 1e-4; no whole record of this bench has been compared with a run at 1e-4. (reltol 2e-3
 * stopped a loop_dc run at 1.40 us, and chgtol 0.1 fC the benches with the logic on transistors at

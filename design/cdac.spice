@@ -3,7 +3,7 @@
 * Per side (p: TOPP, VINP, VLP; n: TOPN, VINN, VLN), C_u = 10 fF, C_e = 4.9 fF:
 *   C_S    = 18.75 C_u = 187.5 fF: SAR groups of 4, 2 and 1 C_u and a fixed part of 11.75 C_u.
 *   C_ELDC = C_ESW + C_EF: C_ESW = 8-4-2-1 x C_e = 73.5 fF on the code before, C_EF fixed to VSS.
-* Sequence (docs/blocks.md):
+* Sequence (doc/blocks.md):
 *   TRK high (track): TOPP/TOPN follow VINP/VINN (NMOS switches); every C_S bottom plate follows
 *     VLP/VLN (transmission gates); C_ESW bottom plates on the p side at VREF for B_i = 1 and VSS for
 *     0, the n side the complement.
@@ -26,7 +26,7 @@
 *   C_S     = 4 + 2 + 1 + 11.75 C_u                                    = 187.50 fF
 *   C_top   = (1 + beta) C_S, beta = 0.98                              = 371.25 fF
 *   C_ESW   = 0.4 V x (C_top - C_S) / VREF = 0.4 x 183.75 fF / 1.0 V   =  73.50 fF = 15 C_e
-*   comparator input (estimate, see docs/failures/cdac-ctop-estimate.md) ~ 11.5 fF
+*   comparator input (estimate, see doc/failures/cdac-ctop-estimate.md) ~ 11.5 fF
 *   top-plate switch drain (junction 1.4 fF + overlap 1.2 fF, estimate)  ~  3 fF
 *   top-plate wiring (Cw element below, estimated wire load)            ~ 10 fF
 *   C_EF    = 371.25 - 187.5 - 73.5 - 11.5 - 3 - 10                   =  85.75 fF

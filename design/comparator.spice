@@ -27,7 +27,7 @@
 *     sigma 3.9 mV um / sqrt(1.2 um2) = 3.6 mV each, 2.0 mV for the pair at the input; MP5/MP6 W 6 um:
 *     2.5 mV each, 0.7 mV at the input. Estimate for the whole: about 2.8 mV (3 mV by design).
 *     (A first cut with a minimum-size latch, MP5/MP6 W 1.5 um and an 8 um tail had the latch NMOS
-*     at 3.2 x: sigma about 35 mV; see docs/failures/comparator-latch-offset.md.)
+*     at 3.2 x: sigma about 35 mV; see doc/failures/comparator-latch-offset.md.)
 *   input capacitance: first estimated as 2/3 Cox W L + overlap, about 17 fF per input; the CDAC's
 *     C_top check (cdac.spice header) puts it near 11.5 fF with the comparator in reset.
 *   tail MT1: W 2 um L 0.13 um: it limits the stage-1 current so that the pair works at a higher

@@ -5,7 +5,7 @@
 * decks) or build/logic/sar_ctrl_cells.spice (the yosys netlist of kit cells, for the short
 * benches). Every logic output drives a kit cell at transistor level and every logic input comes
 * from one, so no bridge of the d_cosim view drives or loads an analog node. Blocks and the cycle
-* are described in docs/blocks.md.
+* are described in doc/blocks.md.
 *
 * Ports: VINP VINN (input, 0.30 V common mode, 0.8 Vpp differential full scale), CLK (40 MHz),
 * VREF (1.00 V), PD (high = power-down), D3..D0 (code, changes at the CLK falling edge),
@@ -21,7 +21,7 @@ XBPD PDA PD VDD VSS sg13g2_buf_2
 XSARQ VDD VSS VREF VINP VINN YP YN B3 B2 B1 B0 GCLK PDA Q3 Q2 Q1 Q0 RSTL VALID CKEN ctdsm_sarq
 
 * -- bias and loop filter: OTA inputs on the virtual grounds X, outputs crossed onto Y so that C2
-*    from Y to X of one side is negative feedback (docs/blocks.md)
+*    from Y to X of one side is negative feedback (doc/blocks.md)
 XBIAS VDD VSS PDA VBP VBN bias
 XOTA VDD VSS PDA VREF XP XN YN YP VBP VBN ota
 XSAB VDD VSS VINP VINN XP XN YP YN RSTL sab

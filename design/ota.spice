@@ -42,7 +42,7 @@ XM1N b1 INN t1 t1 sg13_lv_pmos w=100u l=0.5u ng=10
 * loads: gm/ID 10.6 at 70 uA, so that the stage-1 output CM (= their Vgs: 0.39 V tt, 0.41 V
 * ss_cold, 0.40 V ff_hot) leaves the input pair 0.4 V of Vds. L = 1 um (gm/gds 26) and not longer:
 * their gate charge is drawn through the bypass caps at power-up, and with L = 4 um (2.2 pF of
-* gate) it held the stage-1 CM 0.2 V high for microseconds (docs/failures/ota-wakeup-cm.md)
+* gate) it held the stage-1 CM 0.2 V high for microseconds (doc/failures/ota-wakeup-cm.md)
 XM3 a1 M1G VSS VSS sg13_lv_nmos w=15u l=1u ng=2
 XM4 b1 M1G VSS VSS sg13_lv_nmos w=15u l=1u ng=2
 * CMFB1 resistive sense: 300 kOhm a side (rppd w=0.5u, l = (300000-140)/507.8 = 590.5 um);

@@ -1,6 +1,6 @@
 * sab: the loop-filter passives of the single-amplifier biquad around the OTA.
 * VDD is unused (no device needs it); it stays a port for the top level.
-* Values from docs/blocks.md "Loop filter equations": R_IN = 5 kOhm, C2 = 2.89 pF, R2 = 303 kOhm,
+* Values from doc/blocks.md "Loop filter equations": R_IN = 5 kOhm, C2 = 2.89 pF, R2 = 303 kOhm,
 * C1 = 3.07 pF, R1 = 18.05 kOhm. Per side: R_IN from VIN to X; C2 and R2 from Y to X of the same side;
 * R1 in series with C1 from the opposite Y to X (cross-coupled); RST high shorts C1 and C2.
 *

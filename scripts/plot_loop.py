@@ -4,7 +4,7 @@
     python3 scripts/plot_loop.py RUNROOT [LOOP_DC_RUN ...]
 
 RUNROOT is a signoff run's spec folder, e.g. build/signoff/ctdsm/spec. Writes
-docs/img/spectrum_tt.png (the loop_sine record's spectrum at tt) and docs/img/dc_codes.png (the
+doc/img/spectrum_tt.png (the loop_sine record's spectrum at tt) and doc/img/dc_codes.png (the
 codes of the finished loop_dc runs given, with the cycles of loop release and VALID marked). The figures come from the
 schematic runs of that folder; the caller names the run in the docs that show them.
 """
@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ctdsm import loop_figures as lf  # noqa: E402
 from ctdsm import measure as m  # noqa: E402
 
-OUT = Path(__file__).resolve().parent.parent / "docs" / "img"
+OUT = Path(__file__).resolve().parent.parent / "doc" / "img"
 
 
 def spectrum(folder):

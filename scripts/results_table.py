@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write docs/results.md from a signoff run's spec/values.csv: one line a row, one column a corner.
+"""Write doc/results.md from a signoff run's spec/values.csv: one line a row, one column a corner.
 
     python3 scripts/results_table.py build/signoff/ctdsm/spec/values.csv "RUN DESCRIPTION"
 
@@ -42,8 +42,8 @@ def main():
             values = table.get((name, corner), [])
             cells.append(", ".join(f"{v:.4g}" for _, v in values) if values else "not run")
         out.append(f"| {name} | {units[name]} | " + " | ".join(cells) + f" | {', '.join(sorted(netlists[name]))} |")
-    Path("docs/results.md").write_text("\n".join(out) + "\n")
-    print(f"results_table: {len(order)} rows written to docs/results.md")
+    Path("doc/results.md").write_text("\n".join(out) + "\n")
+    print(f"results_table: {len(order)} rows written to doc/results.md")
 
 
 if __name__ == "__main__":

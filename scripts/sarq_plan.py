@@ -5,7 +5,7 @@ benches/include/sarq_plan.csv (cycle, y in mV, expected code or -1 for a timing-
 The SAR quantizer decides y = VIN (1 + beta) + V_L - beta DAC(D[n-1]) - SAR, referred to C_S. The
 bench holds VIN at 0 V differential and D[n-1] at code 8 (DAC = +26.67 mV) and sets
 u = VLP - VLN = -(y + beta x 26.67 mV), since the top plates see V_L with the opposite sign of
-the C_S bottom plates (docs/blocks.md). Thresholds: y_k = (k - 7) LSB, LSB = 53.33 mV, k = 0..14;
+the C_S bottom plates (doc/blocks.md). Thresholds: y_k = (k - 7) LSB, LSB = 53.33 mV, k = 0..14;
 above y_k the code is k + 1.
 
 Points: every threshold at -12 mV and +12 mV (0.22 LSB, more than the beta and offset

@@ -6,7 +6,7 @@ Devices: `sg13_lv_nmos` / `sg13_lv_pmos` (d g s b), `rppd` (1 2 bn, with `b=0`),
 the top plate first). Logic-level helpers inside analog blocks are kit cells of `sg13g2_stdcell`
 (transistor level). Supplies are `VDD` and `VSS` on every cell; `VREF` is 1.0 V from the bench.
 
-## Operating points fixed by the headroom note (`docs/headroom.md`)
+## Operating points fixed by the headroom note (`doc/headroom.md`)
 
 | node | level | why |
 |---|---|---|

@@ -38,11 +38,11 @@ CLK falling edge and is read at the rising edge; it is 8 in power-down and throu
 ## Performance
 
 Schematic figures from the CI run of 2026-12-19 (commit 3da4f6b); the complete table with limits and
-states is README's, every run's value is in docs/results.md.
+states is README's, every run's value is in doc/results.md.
 
 | figure | value | conditions |
 |---|---|---|
-| SNDR, 1.25 MHz band, -3 dBFS | not measured yet | the tt run stopped at cycle 428 of 560 with 'timestep too small' (docs/failures/loop-timestep.md) |
+| SNDR, 1.25 MHz band, -3 dBFS | not measured yet | the tt run stopped at cycle 428 of 560 with 'timestep too small' (doc/failures/loop-timestep.md) |
 | DC tracking error | 0.23 % FS worst | seven of nine runs at -0.5, 0, +0.5 FS over tt, ss_cold, ff_hot (two runs stopped) |
 | wake-up | loop released at cycle 21, VALID at 37, no full-scale run longer than 2 cycles | same runs |
 | power-down current, VDD and VREF | 5.16 uA | ff_hot (1.32 V, 125 C), CLK running |
@@ -52,7 +52,7 @@ states is README's, every run's value is in docs/results.md.
 | SAR quantizer at ff_hot | 30 of 30 checked codes right, fourth decision 4.16 ns after the rising edge (8.33 ns to spare) | sarq with the synthesised logic on transistors; the tt and ss_cold runs stopped |
 | bias start-up | 0.061-0.085 us | from PD release, OTA loaded |
 | RDAC unit sigma | 0.037 % | 30 samples, tt |
-| power at tt | not measured yet | the run stopped (docs/failures/power-timestep.md); bias and OTA alone draw 0.47 mW (ota_loop, tt) |
+| power at tt | not measured yet | the run stopped (doc/failures/power-timestep.md); bias and OTA alone draw 0.47 mW (ota_loop, tt) |
 
 ## Plots
 
