@@ -74,14 +74,21 @@ logic-check: logic
 # project: tables, plans, the main job, the tests and the sign-off
 #   make tables     gm/ID and delay tables of sg13_lv devices (scripts/gmid_tables.py -> tables/)
 #   make sarq-plan  the sarq bench's test plan (scripts/sarq_plan.py -> benches/include/sarq_plan.*)
-#   make sim        the main job: the whole modulator on transistors at typical (loop_sine, loop_dc)
+#   make sim        the main job: the whole modulator on transistors at typical, loop_sine and loop_dc
+#                   at +0.5 FS side by side (build/sim/), their figures printed, the output spectrum
+#                   and the codes as build/sim/spectrum_tt.png and build/sim/dc_codes.png
+#   make dc-sweep   loop_dc at tt at 18 DC inputs, -0.85 ... +0.85 FS, 8 at a time (build/dc_sweep/):
+#                   doc/dc_sweep.md and doc/img/dc_transfer.png (scripts/dc_sweep.py,
+#                   scripts/plot_dc_transfer.py); about 20 minutes of one core a run; fails unless
+#                   every run finished
 #   make test       what CI runs: logic views, logic bench, pytest, signoff run, signoff/pending
-# signoff runs 12 benches side by side on the 8 cores: the 9 loop_dc runs come first in the
-# specification's row order, and 12 lets the 90-minute loop_sine run start with them.
+# signoff runs 8 benches side by side on the 8 cores (one ngspice thread each): the 9 loop_dc runs
+# come first in the specification's row order, loop_sine starts when the first of them ends.
+# scripts/bench_times.py prints each run's wall time and its cost a cycle.
 # =============================================================================================
 PYTHON ?= python3
 
-.PHONY: tables sarq-plan sim pytest signoff test
+.PHONY: tables sarq-plan sim dc-sweep pytest signoff test
 
 tables:
 	$(PYTHON) scripts/gmid_tables.py tt ss_cold ff_hot
@@ -89,17 +96,32 @@ tables:
 sarq-plan:
 	$(PYTHON) scripts/sarq_plan.py
 
+SIM_DIR := build/sim
+
 sim: logic
-	signoff sim signoff/ctdsm.toml loop_dc --corner tt > build/sim_loop_dc.log 2>&1 & \
-	signoff sim signoff/ctdsm.toml loop_sine --corner tt > build/sim_loop_sine.log 2>&1; rc=$$?; \
-	wait $$!; rc2=$$?; cat build/sim_loop_dc.log build/sim_loop_sine.log; test $$rc -eq 0 -a $$rc2 -eq 0
+	mkdir -p $(SIM_DIR)
+	signoff sim signoff/ctdsm.toml loop_dc --corner tt --at vin_fs=0.5 --out $(SIM_DIR)/loop_dc \
+	  > $(SIM_DIR)/loop_dc.log 2>&1 & \
+	signoff sim signoff/ctdsm.toml loop_sine --corner tt --out $(SIM_DIR)/loop_sine \
+	  > $(SIM_DIR)/loop_sine.log 2>&1; rc=$$?; \
+	wait $$!; rc2=$$?; cat $(SIM_DIR)/loop_dc.log $(SIM_DIR)/loop_sine.log; test $$rc -eq 0 -a $$rc2 -eq 0
+	$(PYTHON) scripts/plot_loop.py --sim $(SIM_DIR) $(SIM_DIR)/loop_sine/spec/loop_sine/tt \
+	  $$(ls -d $(SIM_DIR)/loop_dc/spec/loop_dc/tt*)
+	@echo "plots: $(SIM_DIR)/spectrum_tt.png $(SIM_DIR)/dc_codes.png"
+
+DC_SWEEP_DIR := build/dc_sweep
+
+dc-sweep: logic
+	$(PYTHON) scripts/dc_sweep.py run $(DC_SWEEP_DIR) --jobs 8
+	$(PYTHON) scripts/dc_sweep.py collect $(DC_SWEEP_DIR); rc=$$?; \
+	$(PYTHON) scripts/plot_dc_transfer.py $(DC_SWEEP_DIR) || rc=1; test $$rc -eq 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: logic
 	@start=$$(date +%s); \
-	signoff run -j 12 signoff/ctdsm.toml > build/signoff_run.log 2>&1; rc=$$?; \
+	signoff run -j 8 signoff/ctdsm.toml > build/signoff_run.log 2>&1; rc=$$?; \
 	cat build/signoff_run.log; \
 	echo "signoff run took $$(( ($$(date +%s) - start) / 60 )) minutes"; \
 	$(PYTHON) scripts/bench_times.py build/signoff/ctdsm || rc=1; \
@@ -107,3 +129,38 @@ signoff: logic
 	test $$rc -eq 0
 
 test: logic logic-test pytest signoff
+
+# =============================================================================================
+# crossed: the short bench of each block once at each crossed corner of benches/crossed/crossed.toml
+# (process, supply and temperature crossed beyond the three locked corners), one sample, outside CI.
+#   make crossed    ota_loop, bias_start, comp_speed, cdac_step, rdac_unit (nominal, --samples 0) at
+#                   the six crossings, then pd at the two crossings that are fast and 125 C, as
+#                   the pd_current row is; two ngspice runs at once;
+#                   prints each run's figures and fails if any run fails. Runs: build/wa_crossed/.
+#                   `make crossed CROSSED_PD=` leaves out the pd runs (about 40 minutes each).
+#                   Results and the rows they are set against: doc/crossed_corners.md.
+# =============================================================================================
+CROSSED_CFG     := benches/crossed/crossed.toml
+CROSSED_DIR     := build/wa_crossed
+CROSSED_CORNERS := ff_lv_hot ss_hv_cold ss_rcbcs_cold ff_rcwcs_hot sf_lv_hot fs_lv_cold
+CROSSED_BENCHES := ota_loop bias_start comp_speed cdac_step rdac_unit
+CROSSED_PD      := ff_lv_hot ff_rcwcs_hot
+
+.PHONY: crossed
+
+crossed: logic
+	signoff validate $(CROSSED_CFG)
+	rm -rf $(CROSSED_DIR)
+	mkdir -p $(CROSSED_DIR)
+	@( for b in $(CROSSED_BENCHES); do for c in $(CROSSED_CORNERS); do echo "$$b $$c"; done; done; \
+	  for c in $(CROSSED_PD); do echo "pd $$c"; done ) > $(CROSSED_DIR)/runs.txt
+	@xargs -P 2 -L 1 sh -c 'signoff sim $(CROSSED_CFG) $$0 --corner $$1 --samples 0 \
+	  --out $(CROSSED_DIR)/$$0_$$1 > $(CROSSED_DIR)/$$0_$$1.log 2>&1; \
+	  echo "$$0 $$1 rc=$$?" >> $(CROSSED_DIR)/status.txt' < $(CROSSED_DIR)/runs.txt
+	@for b in $(CROSSED_BENCHES) pd; do for c in $(CROSSED_CORNERS); do \
+	  f=$(CROSSED_DIR)/$${b}_$$c.log; if test -f $$f; then head -1 $$f; fi; done; done
+	@cat $(CROSSED_DIR)/status.txt
+	@test $$(wc -l < $(CROSSED_DIR)/status.txt) -eq $$(wc -l < $(CROSSED_DIR)/runs.txt)
+	@! grep -v 'rc=0$$' $(CROSSED_DIR)/status.txt
+# end of crossed
+# =============================================================================================

@@ -7,7 +7,8 @@ loop_sine: the whole modulator on transistors, -3 dBFS tone, in-band SNDR
 * record, R1). Transient devices are noiseless: the SNDR holds quantization, distortion and settling.
 .include ../design/ctdsm.spice
 .include include/sar_ctrl_cosim.spice
-.include include/loop_sources.spice
+.include include/supply.spice
+.include include/loop_clock.spice
 .param tpd=90n
 .param ftone={3*40e6/512}
 VIP vipg 0 sin(0.30 0.14142 {ftone})
@@ -22,15 +23,27 @@ CD0 d0 0 10f
 CVAL valid 0 10f
 VCOND1 cvdd 0 {vdd}
 * Simulator settings of the long transients, chosen for run time (doc/failures/loop-sim-speed.md):
-* KLU, reltol 1e-3 (ngspice's default), abstol 100 pA, vntol 10 uV, chgtol 0.1 fC. They override
-* the project's reltol of 1e-4; no whole record of this bench has been compared with a run at 1e-4.
-* (reltol 2e-3 stopped a loop_dc run at 1.40 us with 'timestep too small'; chgtol at its default
-* 0.01 fC made the run about twice as long.)
+* KLU, reltol 2e-3, abstol 100 pA, vntol 10 uV, chgtol 0.1 fC, and xtrtol 2 (the truncation-error
+* tolerance that ngspice uses with XSPICE devices in place of trtol; it sets 1 by default). They
+* override the project's reltol of 1e-4. Recorded comparison (loop_dc at tt, 0.25 FS, 76 cycles,
+* 2026-12-20): these settings and reltol 1e-3 give the same codes in every cycle (21-75); both part
+* from a run at reltol 1e-4 at cycle 31 (the first 10 cycles after the release agree), one code of
+* 43 in the mean of cycles 33-75 (0.16 % FS). The comparison asked for, the same codes as reltol
+* 1e-4 over 32 cycles, is not met by either: signoff/pending lists it. These settings take 18 %
+* fewer Newton iterations than reltol 1e-3.
+* Maximum time step 50 ps (the fourth tran argument). The comparator's latch regenerates with a time
+* constant of about 20 ps at tt (comp_speed: decision 392 ps at 1 mV, 345 ps at 10 mV, 47 ps a decade),
+* and goes from its input to the rails in about 300 ps. A step of 200 ps or more into that
+* regeneration spans a gain of e^10 in one step; ngspice 45's Newton iterate then diverges to 1e6 V
+* and more, and its smaller retries start from that iterate (doc/failures/loop-timestep.md), so the
+* run stops with 'timestep too small'. 50 ps keeps six or more points through each regeneration.
 .options klu
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
+.option reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
 .control
 save v(clk) v(pd) v(d3) v(d2) v(d1) v(d0) v(valid) v(xdut.rstl) v(xdut.yp) v(xdut.yn) v(cvdd)
-tran 0.5n 14.12u
+set xtrtol=2
+tran 0.5n 14.12u 0 50p
+rusage trantime traniter tranpoints
 let cv = v(cvdd)[0]
 echo "$&cv 0 3" > loop_conditions.txt
 linearize v(clk) v(pd) v(d3) v(d2) v(d1) v(d0) v(valid) v(xdut.rstl) v(xdut.yp) v(xdut.yn)

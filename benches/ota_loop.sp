@@ -21,7 +21,11 @@ ota_loop: the OTA with its bias, inside the loop filter (sab), with the filter's
 *
 * Prints: pm_deg, cm_pm_deg (worst of CMFB1 and CMFB2), gbw_mhz (unity-gain frequency of the DM loop
 * gain), a0_db (OTA differential gain OUTP-OUTN over INP-INN at 1 kHz, read in the voltage run,
-* with the filter's loads), p_mw (bias and OTA, from VDD and VREF), sat_margin_mv.
+* with the filter's loads), p_mw (bias and OTA, from VDD and VREF), sat_margin_mv, and
+* gain_vlpk_pct (design-review F2): the OTA's incremental differential gain at 1 kHz with its output
+* held at +150 mV and at -150 mV differential (the V_L peak), in % of the same gain at zero
+* differential output; the worse sign. A DC differential input (VDIF, mirrored by EDIF) through R_IN
+* sets the output: a dc sweep finds the input for each sign, and an .ac at that point reads the gain.
 * Phase margin: 180 deg + the loop gain's phase at its last 0 dB crossing, wrapped into (-270, 90].
 
 VDD vdd 0 {vdd}
@@ -29,9 +33,12 @@ VREF vref 0 {vref}
 VPD pd 0 0
 VRST rst 0 0
 VIN vin 0 0.3
+* differential DC input of the first copy (0 except in the gain-at-peak runs): VINP - VIN = VIN - VINN
+VDIF vinp vin dc 0
+EDIF vinn vin vinp vin -1
 VDAC vdac 0 0.5
 XB vdd 0 pd vbp vbn bias
-XSAB vdd 0 vin vin xp xn yp yn rst sab
+XSAB vdd 0 vinp vinn xp xn yp yn rst sab
 * RDAC, 12.5 kOhm per side: rppd w=1u, l = (12500 - 70)/256.9 = 48.38 um
 XRDP xp vdac 0 rppd w=1u l=48.38u b=0
 XRDN xn vdac 0 rppd w=1u l=48.38u b=0
@@ -153,5 +160,34 @@ let cm_pm_deg = (pm_c1 + pm_c2 - abs(pm_c1 - pm_c2))/2
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cmfb1_pm_deg = $&pm_c1"
 echo "cmfb2_pm_deg = $&pm_c2"
+* ---- gain at the V_L peak (design-review F2) ----
+* VDIF of +-8 mV moves OUTP - OUTN (= YN - YP) by some +-0.6 V through the filter's DC gain of about
+* 40 (R2/R_IN with the finite A0), far beyond +-150 mV; a failed measure voids the run
+dc vdif -8m 8m 0.05m
+let vod = v(yn) - v(yp)
+meas dc vd_pos when vod=0.15
+meas dc vd_neg when vod=-0.15
+* kept as variables: the dc plot is left behind by the .ac runs below
+set vdp = $&vd_pos
+set vdn = $&vd_neg
+alter @vtp[acmag]=0.5
+alter @vtn[acmag]=-0.5
+alter @vdif[dc]=0
+ac lin 1 1k 1k
+let g_zero = mag((v(yn)-v(yp))/(v(ap)-v(an)))
+alter @vdif[dc]=$vdp
+ac lin 1 1k 1k
+let g_pos = mag((v(yn)-v(yp))/(v(ap)-v(an)))
+alter @vdif[dc]=$vdn
+ac lin 1 1k 1k
+let g_neg = mag((v(yn)-v(yp))/(v(ap)-v(an)))
+let g_pos = ac8.g_pos
+let g_zero = ac7.g_zero
+let gp_pct = 100*g_pos/g_zero
+let gn_pct = 100*g_neg/g_zero
+let gain_vlpk_pct = (gp_pct + gn_pct - abs(gp_pct - gn_pct))/2
+echo "gain_vlpk_pos_pct = $&gp_pct"
+echo "gain_vlpk_neg_pct = $&gn_pct"
+echo "gain_vlpk_pct = $&gain_vlpk_pct"
 .endc
 .end

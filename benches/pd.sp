@@ -6,14 +6,8 @@ pd: power-down current with the clock running, input at common mode
 * Figures: i_ua (VDD and VREF together), i_vdd_ua, i_vref_ua.
 .include ../design/ctdsm.spice
 .include ../build/logic/sar_ctrl_cells.spice
-VSUP vsup 0 {vdd}
-RSUP vsup vsupr 0.5
-LSUP vsupr vdd 2n
-CDEC vdd 0 100p
-VREFS vrefs 0 {vref}
-RREF vrefs vrefr 2
-LREF vrefr vref 1n
-CREF vref 0 200p
+.include include/supply.spice
+* clock: 40 MHz, 50 ps edges, 50 Ohm source; PD low from the start, high from 1.0 us
 VCK ckg 0 pulse(0 {vdd} 100n 50p 50p 12.45n 25n)
 RCK ckg clk 50
 VPD pdg 0 pwl(0 0 1.0u 0 1.00005u {vdd})
@@ -33,11 +27,18 @@ CVAL valid 0 10f
 * reltol of 1e-4; no whole record of this bench has been compared with a run at 1e-4. (reltol 2e-3
 * stopped a loop_dc run at 1.40 us, and chgtol 0.1 fC the benches with the logic on transistors at
 * 0.1 us, with 'timestep too small'.)
+* Maximum time step 50 ps (the fourth tran argument). The comparator's latch regenerates with a time
+* constant of about 20 ps at tt (comp_speed: decision 392 ps at 1 mV, 345 ps at 10 mV, 47 ps a decade),
+* and goes from its input to the rails in about 300 ps. A step of 200 ps or more into that
+* regeneration spans a gain of e^10 in one step; ngspice 45's Newton iterate then diverges to 1e6 V
+* and more, and its smaller retries start from that iterate (doc/failures/loop-timestep.md), so the
+* run stops with 'timestep too small'. 50 ps keeps six or more points through each regeneration.
 .options klu
 .option reltol=1e-3 abstol=1e-10 vntol=1e-5
 .control
 save i(VSUP) i(VREFS)
-tran 0.5n 3.2u
+tran 0.5n 3.2u 0 50p
+rusage trantime traniter tranpoints
 meas tran ivdd avg i(VSUP) from=2.0u to=3.2u
 meas tran iref avg i(VREFS) from=2.0u to=3.2u
 let iv = -ivdd*1e6

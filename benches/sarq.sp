@@ -6,18 +6,16 @@ sarq: SAR quantizer alone, codes and time to spare in the half-cycle window
 * slowest decisions). Figures (ctdsm/sarq_figures.py, post): spare_ns (worst over the plan's test
 * cycles of the CLK falling edge minus the fourth RDY rising edge), t4_ns (the latest fourth
 * decision after the rising edge), code_errors (checked codes that differ from the plan),
-* incomplete (test cycles with fewer than four decisions; spare_ns is then not printed).
+* incomplete (test cycles with fewer than four decisions; spare_ns is then not printed),
+* cmp_setup_ps (the setup margin of CMP at the bit flops' pins: worst over every decision of the
+* test cycles of the gated RDY clock's rising edge at a flop's CLK pin minus the last crossing of
+* CMP, or of its inverted copy, at that flop's D pin, both at VDD/2; a D that crosses away from
+* its reset level after the clock edge counts as negative; RDY is the SAR register's only setup
+* margin for CMP: at the d_cosim view's bridges RDY rises 8-37 ps after OUTP).
 .include ../design/ctdsm.spice
 .include ../build/logic/sar_ctrl_cells.spice
 .include include/sarq_plan.spice
-VSUP vsup 0 {vdd}
-RSUP vsup vsupr 0.5
-LSUP vsupr vdd 2n
-CDEC vdd 0 100p
-VREFS vrefs 0 {vref}
-RREF vrefs vrefr 2
-LREF vrefr vref 1n
-CREF vref 0 200p
+.include include/supply.spice
 * the gated clock and PD arrive through kit buffers, as from the clock gate and the PD buffer
 VCK ckg 0 pulse(0 {vdd} 100n 50p 50p 12.45n 25n)
 RCK ckg ckr 50
@@ -49,13 +47,25 @@ VCOND1 cvdd 0 {vdd}
 * reltol of 1e-4; no whole record of this bench has been compared with a run at 1e-4. (reltol 2e-3
 * stopped a loop_dc run at 1.40 us, and chgtol 0.1 fC the benches with the logic on transistors at
 * 0.1 us, with 'timestep too small'.)
+* Maximum time step 50 ps (the fourth tran argument). The comparator's latch regenerates with a time
+* constant of about 20 ps at tt (comp_speed: decision 392 ps at 1 mV, 345 ps at 10 mV, 47 ps a decade),
+* and goes from its input to the rails in about 300 ps. A step of 200 ps or more into that
+* regeneration spans a gain of e^10 in one step; ngspice 45's Newton iterate then diverges to 1e6 V
+* and more, and its smaller retries start from that iterate (doc/failures/loop-timestep.md), so the
+* run stops with 'timestep too small'. 50 ps keeps six or more points through each regeneration.
 .options klu
 .option reltol=1e-3 abstol=1e-10 vntol=1e-5
 .control
 save v(gclk) v(xq.rdy) v(q3) v(q2) v(q1) v(q0) v(cvdd)
-tran 0.2n 1.83u
+* the bit flops' D and CLK pins (nets of build/logic/sar_ctrl_cells.spice: CMP is xq.outp, n30 its
+* inverted copy for the SU flops, ck_b3..ck_q the gated RDY clocks; ctdsm/sarq_figures.py checks
+* these names against the netlist and fails if the synthesis renamed them)
+save v(xq.outp) v(xq.xlogic.n30) v(xq.xlogic.ck_b3) v(xq.xlogic.ck_b2) v(xq.xlogic.ck_b1) v(xq.xlogic.ck_q)
+tran 0.2n 1.83u 0 50p
+rusage trantime traniter tranpoints
 let cv = v(cvdd)[0]
 echo "$&cv" > sarq_conditions.txt
 wrdata sarq.txt v(gclk) v(xq.rdy) v(q3) v(q2) v(q1) v(q0)
+wrdata sarq_setup.txt v(xq.outp) v(xq.xlogic.n30) v(xq.xlogic.ck_b3) v(xq.xlogic.ck_b2) v(xq.xlogic.ck_b1) v(xq.xlogic.ck_q)
 .endc
 .end

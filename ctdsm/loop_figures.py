@@ -2,6 +2,7 @@
 
     python3 -m ctdsm.loop_figures dc     loop_dc: DC tracking and wake-up (cycles from PD release)
     python3 -m ctdsm.loop_figures sine   loop_sine: in-band SNDR of the -3 dBFS tone
+    python3 -m ctdsm.loop_figures power_up   power_up: wake-up after a supply ramp (PD high)
 
 The deck writes loop.txt (wrdata of the vectors in COLUMNS, linearized) and its conditions in
 loop_conditions.txt ("vdd vin_fs tone_bin"). Every figure is printed as `name = value`; a missing
@@ -87,13 +88,36 @@ def sine_figures(t, cols, vdd, tone_bin):
     }
 
 
+def power_up_figures(t, cols, vdd, vin_fs, t_pin, vdd_pin):
+    """power_up: wake-up after a supply ramp, about 100 cycles from PD release.
+
+    fs_run_1_80: longest full-scale run in cycles 1-80; err_49_80_pct: |mean of cycles 49-80 - input|
+    in % FS (the record is too short for a settled mean: the input stands in for it);
+    vdd_release_v: VDD at the macro's pin (t_pin, vdd_pin) when PD falls.
+    """
+    codes, valid, rstl, edges = per_cycle(t, cols, vdd)
+    pd_fall = m.crossings(t, cols["pd"], vdd / 2, rising=False)[0]
+    vin = vin_fs * m.FS_PP / 2
+    return {
+        "fs_run_1_80": m.longest_run(m.window(codes, 1, 80)),
+        "err_49_80_pct": abs(float(m.pct_fs(m.mean_volts(m.window(codes, 49, 80)) - vin))),
+        "release_cycle": release_cycle(rstl),
+        "valid_cycle": m.first_valid_cycle(valid),
+        "vdd_release_v": float(m.sample(t_pin, vdd_pin, [pd_fall])[0]),
+    }
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("dc", "sine"):
-        sys.exit("usage: python3 -m ctdsm.loop_figures dc|sine")
+    if len(argv) != 2 or argv[1] not in ("dc", "sine", "power_up"):
+        sys.exit("usage: python3 -m ctdsm.loop_figures dc|sine|power_up")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         t, cols, vdd, vin_fs, tone_bin = load(folder)
-        figures = dc_figures(t, cols, vdd, vin_fs) if argv[1] == "dc" else sine_figures(t, cols, vdd, tone_bin)
+        if argv[1] == "power_up":
+            t_pin, pin = m.read_columns(Path(folder, "power_up_vdd.txt"), ["vdd"])
+            figures = power_up_figures(t, cols, vdd, vin_fs, t_pin, pin["vdd"])
+        else:
+            figures = dc_figures(t, cols, vdd, vin_fs) if argv[1] == "dc" else sine_figures(t, cols, vdd, tone_bin)
     except (m.MeasureError, OSError, ValueError) as err:
         sys.exit(f"loop_figures: {err}")
     for name, value in figures.items():

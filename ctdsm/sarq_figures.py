@@ -8,6 +8,10 @@ k-th rising edge of gclk. In each test cycle (expected code given, or a timing p
 warm-up), the fourth RDY rising edge after the cycle's rising edge is the fourth decision; the
 spare is the cycle's falling edge minus that time. The code of cycle k is read 1 ns before the
 rising edge of cycle k + 1.
+
+cmp_setup_ps: the setup margin of CMP at the pins of the flops that take it (the bit flops SD/SU and
+the code's last bit), from sarq_setup.txt; which flops take CMP, on which nets, is read from the
+cells netlist build/logic/sar_ctrl_cells.spice (cmp_flops).
 """
 import csv
 import os
@@ -20,6 +24,12 @@ from . import measure as m
 
 COLUMNS = ["gclk", "rdy", "q3", "q2", "q1", "q0"]
 PLAN = Path(__file__).resolve().parent.parent / "benches" / "include" / "sarq_plan.csv"
+CELLS = Path(__file__).resolve().parent.parent / "build" / "logic" / "sar_ctrl_cells.spice"
+# sarq_setup.txt: the bit flops' D and CLK pins, as the deck saves them. SETUP_NETS maps each saved
+# column to its net in the cells netlist; cmp_flops() checks that these are the nets the flops use.
+SETUP_COLUMNS = ["cmp", "cmp_n", "ck_b3", "ck_b2", "ck_b1", "ck_q"]
+SETUP_NETS = {"CMP": "cmp", "n30": "cmp_n", "ck_b3": "ck_b3", "ck_b2": "ck_b2", "ck_b1": "ck_b1", "ck_q": "ck_q"}
+GATED_CLOCKS = ["ck_b3", "ck_b2", "ck_b1", "ck_q"]       # decisions 1-4
 
 
 def read_plan(path=PLAN):
@@ -74,6 +84,80 @@ def figures(t, cols, vdd, plan, warmup):
     return out
 
 
+def cmp_flops(netlist_text):
+    """The flops that capture CMP or a copy of it, from the cells netlist of sar_ctrl.
+
+    Returns {clock column: [(D column, inverted), ...]} in the deck's column names (SETUP_NETS);
+    `inverted` is True for a D that is CMP through an odd number of inverters (its reset level is
+    high, as CMP's is low). A flop whose CLK or D net the deck does not save is an error.
+    """
+    cells = []
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and len(words) >= 4:
+            cells.append((words[-1], words[1:-1]))
+    copies = {"CMP": False}                 # net -> inverted
+    changed = True
+    while changed:
+        changed = False
+        for cell, pins in cells:
+            if cell.startswith(("sg13g2_inv_", "sg13g2_buf_")) and pins[1] in copies and pins[0] not in copies:
+                copies[pins[0]] = copies[pins[1]] ^ cell.startswith("sg13g2_inv_")
+                changed = True
+    flops = {}
+    for cell, pins in cells:
+        if cell.startswith("sg13g2_df") and pins[2] in copies:     # pins Q CLK D ...
+            clk, d = pins[1], pins[2]
+            if clk not in SETUP_NETS or d not in SETUP_NETS:
+                raise m.MeasureError(f"a flop takes CMP on D net {d} clocked by {clk}, which the deck does not save")
+            flops.setdefault(SETUP_NETS[clk], set()).add((SETUP_NETS[d], copies[d]))
+    if sorted(flops) != sorted(GATED_CLOCKS):
+        raise m.MeasureError(f"the flops that take CMP are clocked by {sorted(flops)}, not by {GATED_CLOCKS}")
+    return {ck: sorted(flops[ck]) for ck in GATED_CLOCKS}
+
+
+def cmp_setup_ps(t, setup, vdd, starts, flops):
+    """Worst setup margin (ps) of CMP at the bit flops' pins over the cycles that begin at `starts`.
+
+    starts: (cycle start, next cycle start) pairs. For each rising edge tc of a gated clock inside a
+    cycle and each D that the clock's flops take: tc minus the D's last crossing of VDD/2 before tc
+    (no earlier than the cycle's start); a D that crosses away from its reset level after tc and
+    before that clock falls again arrived late, and counts as tc minus that crossing (negative).
+    """
+    margins = []
+    for start, stop in starts:
+        for ck, ds in flops.items():
+            rises = m.crossings(t, setup[ck], vdd / 2, rising=True)
+            falls = m.crossings(t, setup[ck], vdd / 2, rising=False)
+            edges = rises[(rises >= start) & (rises < stop)]
+            if edges.size == 0:
+                raise m.MeasureError(f"{ck} does not rise in the cycle from {start * 1e9:.3f} ns")
+            for tc in edges:
+                after = falls[falls > tc]
+                end = after[0] if after.size else stop
+                for d, inverted in ds:
+                    both = np.sort(np.concatenate([m.crossings(t, setup[d], vdd / 2, rising=True),
+                                                   m.crossings(t, setup[d], vdd / 2, rising=False)]))
+                    away = m.crossings(t, setup[d], vdd / 2, rising=not inverted)
+                    late = away[(away > tc) & (away < end)]
+                    if late.size:
+                        margins.append(tc - late[0])
+                        continue
+                    before = both[(both <= tc) & (both >= start)]
+                    margins.append(tc - (before[-1] if before.size else start))
+    if not margins:
+        raise m.MeasureError("no decisions to measure the setup margin on")
+    return m.worst(np.array(margins) * 1e12, larger_is_worse=False)
+
+
+def test_cycles(t, cols, vdd, plan, warmup):
+    """(start, stop) of each test cycle: gclk rising edges."""
+    rise = m.crossings(t, cols["gclk"], vdd / 2, rising=True)
+    if rise.size < len(plan) + 1:
+        raise m.MeasureError(f"{rise.size} rising edges, the plan needs {len(plan) + 1}")
+    return [(rise[c - 1], rise[c]) for c, _, _ in plan if c > warmup]
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -86,6 +170,15 @@ def main():
         sys.exit(f"sarq_figures: {err}")
     for name, value in out.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    # the setup margin only over complete conversions; any failure leaves it unprinted and fails
+    try:
+        if out["incomplete"]:
+            raise m.MeasureError("a test cycle has fewer than four decisions")
+        flops = cmp_flops(CELLS.read_text())
+        ts, setup = m.read_columns(Path(folder, "sarq_setup.txt"), SETUP_COLUMNS)
+        print(f"cmp_setup_ps = {cmp_setup_ps(ts, setup, vdd, test_cycles(t, cols, vdd, plan, warmup), flops):.6g}")
+    except (m.MeasureError, OSError, ValueError) as err:
+        sys.exit(f"sarq_figures: cmp_setup_ps: {err}")
 
 
 if __name__ == "__main__":

@@ -4,10 +4,10 @@
 *   C_S    = 18.75 C_u = 187.5 fF: SAR groups of 4, 2 and 1 C_u and a fixed part of 11.75 C_u.
 *   C_ELDC = C_ESW + C_EF: C_ESW = 8-4-2-1 x C_e = 73.5 fF on the code before, C_EF fixed to VSS.
 * Sequence (doc/blocks.md):
-*   TRK high (track): TOPP/TOPN follow VINP/VINN (NMOS switches); every C_S bottom plate follows
-*     VLP/VLN (transmission gates); C_ESW bottom plates on the p side at VREF for B_i = 1 and VSS for
-*     0, the n side the complement.
-*   TRK falls: the top plates open first (TRKT), then the transmission gates (T1), then the
+*   TRK high (track): TOPP/TOPN follow VINP/VINN (bootstrapped NMOS switches); every C_S bottom
+*     plate follows VLP/VLN (transmission gates); C_ESW bottom plates on the p side at VREF for
+*     B_i = 1 and VSS for 0, the n side the complement.
+*   TRK falls: the top plates open first (TRKB), then the transmission gates (T1), then the
 *     reference switches close (RS): the SAR groups and every C_ESW bottom plate go to VREF, the fixed
 *     C_S part to VSS; then BPD rises (RS through three kit buffers).
 *   Then monotonic switching: SD_k moves the p-side group k from VREF to VSS, SU_k the n-side group k
@@ -36,14 +36,18 @@
 * (not C_ESW) is trimmed so that C_top stays 371 fF, and C_ESW x VREF = 0.4 V x (C_top - C_S) holds.
 * benches/cdac_step.sp measures beta and the ELD step on this schematic.
 *
-* Drivers: every switch gate is driven by a kit cell (sg13g2_stdcell, VDD supply). Reference
+* Drivers: every switch gate is driven by a kit cell (sg13g2_stdcell, VDD supply), but the top-plate
+* switches', which their bootstrap circuits drive from kit-cell signals (TRKB, TRKT, RS). Reference
 * switches: PMOS from VREF (1.0 V, gate at 0: 1.0 V of drive), NMOS to VSS (gate at VDD).
 
 .subckt cdac VDD VSS VREF VINP VINN VLP VLN TRK B3 B2 B1 B0 SU2 SD2 SU1 SD1 SU0 SD0 TOPP TOPN BPD
 
 * ---- sequencing logic (kit cells, VDD supply) ----
-* TRKT: top-plate switch gates, straight from TRK (one buf_2): the top plates open first.
+* Top-plate switches (bootstrapped, below): TRKB = not TRK (one inv_1, two small NMOS gates) discharges
+* their gates one inverter after TRK falls, ahead of T1's transmission gates (three to four): the top
+* plates open first. TRKT (TRK through a buf_2) drives each switch's P-node inverter.
 XBTT TRKT TRK VDD VSS sg13g2_buf_2
+XITB TRKB TRK VDD VSS sg13g2_inv_1
 * T1 = TRK delayed one buffer: the C_S bottom-plate transmission gates (V_L) follow T1, so they open
 * after the top plates and close after the reference switches have opened.
 XBT1 T1 TRK VDD VSS sg13g2_buf_1
@@ -63,10 +67,37 @@ XDB2 BPD2 BPD1 VDD VSS sg13g2_buf_1
 XBBP BPD BPD2 VDD VSS sg13g2_buf_2
 
 * ======================== p side (TOPP) ========================
-* top-plate switch: NMOS, gate at VDD while TRK is high; VIN 0.10..0.50 V leaves 0.58 V of gate drive
-* at 1.08 V. W 4 um: about 0.7 kOhm at ss_cold, tau = 0.7 kOhm x 371 fF = 0.26 ns against about
-* 11 ns of tracking. Junction (drain on TOPP, kit formula) about 1.4 fF + overlap 1.2 fF.
-XTSP TOPP TRKT VINP VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* top-plate switch, bootstrapped (design-review F1): the main NMOS XTSP (W 4 um, as before) has its
+* gate GP at VIN + k VDD while TRK is high, k = Cb / (Cb + C_G + C_BT) = 0.71 (schematic, tt), so its
+* resistance no longer rises toward the top of the input range (with the gate at VDD it was 0.70 kOhm
+* at VIN 0.30 V and 11.2 kOhm at 0.50 V at ss_cold; the top plate kept 84 mV of the largest D[n-1]
+* step at VIN 0.50 V, benches/top_settle.sp, doc/failures/cdac-top-switch.md).
+*   hold (TRK low): XMBP holds Cb's bottom BBP at VSS (gate RS: from after the top plates have
+*     opened until track starts); XMCP charges Cb's top BTP to VDD (gate GP = 0); XMDP + XMEP
+*     hold GP at VSS (XMDP, gate at VDD, splits the up to VIN + VDD across the pair); XMPP holds
+*     PP at VDD, so XMGP is off.
+*   track: XMKP pulls PP to BBP; XMGP puts BTP on GP; XMIP (gate GP) puts BBP on VIN.
+* No gate-source or gate-drain voltage exceeds VDD. XMCP and XMGP have their bulk (one n-well, a
+* few fF more on BTP in layout) on BTP, the highest node in track. Nine MOSFETs and Cb a side.
+* While TRKB has risen and TRKT not yet fallen (one inverter delay) XMGP still feeds BTP into the
+* discharge, and Cb draws a short dip from VIN through XMIP (common to both sides; see the note).
+* Each track Cb takes Cb x VIN from the input pin: about 1.6 uA at 0.5 V, 40 MHz (a 310 kOhm load).
+* Junction (drain on TOPP, kit formula) about 1.4 fF + overlap 1.2 fF, in the C_top sum above.
+XTSP TOPP GP VINP VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* Cb 80 fF (cap_cmim 7.25 um square: 1.5 fF/um2 x 7.25^2 + 0.16 x 7.25 = 80 fF), its bottom plate
+* (the larger parasitic) on BBP, which is driven; GP carries the gates of XTSP, XMIP and XMCP
+* and three drains
+XCBP BTP BBP cap_cmim w=7.25u l=7.25u
+XMCP BTP GP VDD BTP sg13_lv_pmos w=1u l=0.13u
+XMBP BBP RS VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMIP BBP GP VINP VSS sg13_lv_nmos w=1u l=0.13u
+* XMGP 0.5 um: GP (about 20 fF) charges in well under 1 ns; a wider one feeds more of BTP into
+* the discharge at TRK's fall
+XMGP GP PP BTP BTP sg13_lv_pmos w=0.5u l=0.13u
+XMPP PP TRKT VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMKP PP TRKT BBP VSS sg13_lv_nmos w=0.5u l=0.13u
+XMDP GP VDD GDP VSS sg13_lv_nmos w=1u l=0.13u
+XMEP GDP TRKB VSS VSS sg13_lv_nmos w=1u l=0.13u
 * estimated wire load of the top-plate net: about 100 um of metal over the array and to the
 * comparator, about 0.1 fF/um
 CwTOPP TOPP VSS 10f
@@ -155,10 +186,37 @@ XENP0 EP0 GEP0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XEFP TOPP VSS cap_cmim w=7.508u l=7.508u
 
 * ======================== n side (TOPN) ========================
-* top-plate switch: NMOS, gate at VDD while TRK is high; VIN 0.10..0.50 V leaves 0.58 V of gate drive
-* at 1.08 V. W 4 um: about 0.7 kOhm at ss_cold, tau = 0.7 kOhm x 371 fF = 0.26 ns against about
-* 11 ns of tracking. Junction (drain on TOPN, kit formula) about 1.4 fF + overlap 1.2 fF.
-XTSN TOPN TRKT VINN VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* top-plate switch, bootstrapped (design-review F1): the main NMOS XTSN (W 4 um, as before) has its
+* gate GN at VIN + k VDD while TRK is high, k = Cb / (Cb + C_G + C_BT) = 0.71 (schematic, tt), so its
+* resistance no longer rises toward the top of the input range (with the gate at VDD it was 0.70 kOhm
+* at VIN 0.30 V and 11.2 kOhm at 0.50 V at ss_cold; the top plate kept 84 mV of the largest D[n-1]
+* step at VIN 0.50 V, benches/top_settle.sp, doc/failures/cdac-top-switch.md).
+*   hold (TRK low): XMBN holds Cb's bottom BBN at VSS (gate RS: from after the top plates have
+*     opened until track starts); XMCN charges Cb's top BTN to VDD (gate GN = 0); XMDN + XMEN
+*     hold GN at VSS (XMDN, gate at VDD, splits the up to VIN + VDD across the pair); XMPN holds
+*     PN at VDD, so XMGN is off.
+*   track: XMKN pulls PN to BBN; XMGN puts BTN on GN; XMIN (gate GN) puts BBN on VIN.
+* No gate-source or gate-drain voltage exceeds VDD. XMCN and XMGN have their bulk (one n-well, a
+* few fF more on BTN in layout) on BTN, the highest node in track. Nine MOSFETs and Cb a side.
+* While TRKB has risen and TRKT not yet fallen (one inverter delay) XMGN still feeds BTN into the
+* discharge, and Cb draws a short dip from VIN through XMIN (common to both sides; see the note).
+* Each track Cb takes Cb x VIN from the input pin: about 1.6 uA at 0.5 V, 40 MHz (a 310 kOhm load).
+* Junction (drain on TOPN, kit formula) about 1.4 fF + overlap 1.2 fF, in the C_top sum above.
+XTSN TOPN GN VINN VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* Cb 80 fF (cap_cmim 7.25 um square: 1.5 fF/um2 x 7.25^2 + 0.16 x 7.25 = 80 fF), its bottom plate
+* (the larger parasitic) on BBN, which is driven; GN carries the gates of XTSN, XMIN and XMCN
+* and three drains
+XCBN BTN BBN cap_cmim w=7.25u l=7.25u
+XMCN BTN GN VDD BTN sg13_lv_pmos w=1u l=0.13u
+XMBN BBN RS VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMIN BBN GN VINN VSS sg13_lv_nmos w=1u l=0.13u
+* XMGN 0.5 um: GN (about 20 fF) charges in well under 1 ns; a wider one feeds more of BTN into
+* the discharge at TRK's fall
+XMGN GN PN BTN BTN sg13_lv_pmos w=0.5u l=0.13u
+XMPN PN TRKT VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMKN PN TRKT BBN VSS sg13_lv_nmos w=0.5u l=0.13u
+XMDN GN VDD GDN VSS sg13_lv_nmos w=1u l=0.13u
+XMEN GDN TRKB VSS VSS sg13_lv_nmos w=1u l=0.13u
 * estimated wire load of the top-plate net: about 100 um of metal over the array and to the
 * comparator, about 0.1 fF/um
 CwTOPN TOPN VSS 10f

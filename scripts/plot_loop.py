@@ -3,10 +3,13 @@
 
     python3 scripts/plot_loop.py RUNROOT [LOOP_DC_RUN ...]
 
+    python3 scripts/plot_loop.py --sim OUTDIR LOOP_SINE_RUN LOOP_DC_RUN    (make sim)
+
 RUNROOT is a signoff run's spec folder, e.g. build/signoff/ctdsm/spec. Writes
 doc/img/spectrum_tt.png (the loop_sine record's spectrum at tt) and doc/img/dc_codes.png (the
 codes of the finished loop_dc runs given, with the cycles of loop release and VALID marked). The figures come from the
-schematic runs of that folder; the caller names the run in the docs that show them.
+schematic runs of that folder; the caller names the run in the docs that show them. With --sim the
+two PNGs go to OUTDIR, from one loop_sine run folder and one loop_dc run folder.
 """
 import sys
 from pathlib import Path
@@ -23,7 +26,7 @@ from ctdsm import measure as m  # noqa: E402
 OUT = Path(__file__).resolve().parent.parent / "doc" / "img"
 
 
-def spectrum(folder):
+def spectrum(folder, out=OUT):
     t, cols, vdd, _, tone = lf.load(folder)
     codes, valid, _, _ = lf.per_cycle(t, cols, vdd)
     start = max(m.first_valid_cycle(valid), 49)
@@ -40,10 +43,10 @@ def spectrum(folder):
     ax.set_title(f"loop_sine at tt, schematic: 512 codes after VALID, SNDR {sndr:.1f} dB", fontsize=9)
     ax.grid(True, which="both", lw=0.3)
     fig.tight_layout()
-    fig.savefig(OUT / "spectrum_tt.png")
+    fig.savefig(Path(out) / "spectrum_tt.png")
 
 
-def dc_codes(folders):
+def dc_codes(folders, out=OUT):
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
     for folder in folders:
         t, cols, vdd, vin_fs, _ = lf.load(folder)
@@ -56,10 +59,18 @@ def dc_codes(folders):
     ax.set_title("loop_dc, schematic: finished runs", fontsize=9)
     ax.legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(OUT / "dc_codes.png")
+    fig.savefig(Path(out) / "dc_codes.png")
 
 
 def main():
+    if len(sys.argv) == 5 and sys.argv[1] == "--sim":      # make sim: OUTDIR SINE_RUN DC_RUN
+        out = Path(sys.argv[2])
+        out.mkdir(parents=True, exist_ok=True)
+        spectrum(Path(sys.argv[3]), out)
+        dc_codes([Path(sys.argv[4])], out)
+        return
+    if len(sys.argv) < 2:
+        sys.exit(__doc__)
     root = Path(sys.argv[1])
     OUT.mkdir(parents=True, exist_ok=True)
     if len(sys.argv) > 2:                     # the loop_dc run folders to plot, by name

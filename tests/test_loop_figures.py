@@ -70,3 +70,50 @@ def test_pd_must_fall_once():
     cols["pd"] = np.zeros_like(t)
     with pytest.raises(m.MeasureError):
         lf.per_cycle(t, cols, VDD)
+
+
+# ---- power_up: wake-up after the supply ramp (PD falls at 90 ns in loop_waves)
+
+def pin_ramp(t):
+    """VDD at the pin: 1.0 V + 1 V/us, so 1.09 V when PD falls at 90 ns."""
+    return t, 1.0 + t * 1e6
+
+
+def test_power_up_known_answer():
+    # five full-scale codes at the start; cycles 49-80 all 9: (18 - 15)/15 x 0.4 = 0.08 V = 10 % FS
+    codes = [15] * 5 + [8] * 43 + [9] * 32 + [8] * 20
+    t, cols = loop_waves(codes, 37, 21)
+    out = lf.power_up_figures(t, cols, VDD, 0.0, *pin_ramp(t))
+    assert out["fs_run_1_80"] == 5
+    assert out["err_49_80_pct"] == pytest.approx(10.0)
+    assert out["release_cycle"] == 21
+    assert out["valid_cycle"] == 37
+    assert out["vdd_release_v"] == pytest.approx(1.09, abs=1e-3)
+    # the input, with its sign: +0.2 FS is 0.08 V (no error), -0.2 FS is 0.16 V off
+    assert lf.power_up_figures(t, cols, VDD, 0.2, *pin_ramp(t))["err_49_80_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert lf.power_up_figures(t, cols, VDD, -0.2, *pin_ramp(t))["err_49_80_pct"] == pytest.approx(20.0)
+
+
+def test_power_up_full_scale_run_outside_1_80_is_not_counted():
+    codes = [8] * 80 + [0] * 10 + [8] * 10
+    t, cols = loop_waves(codes, 37, 21)
+    assert lf.power_up_figures(t, cols, VDD, 0.0, *pin_ramp(t))["fs_run_1_80"] == 0
+
+
+def test_power_up_short_record_fails():
+    t, cols = loop_waves([8] * 60, 37, 21)
+    with pytest.raises(m.MeasureError):
+        lf.power_up_figures(t, cols, VDD, 0.0, *pin_ramp(t))
+
+
+def test_power_up_missing_supply_file_fails(tmp_path, monkeypatch):
+    t, cols = loop_waves([8] * 100, 37, 21)
+    rows = np.column_stack([np.column_stack([t, cols[c]]) for c in lf.COLUMNS])
+    np.savetxt(tmp_path / "loop.txt", rows)
+    (tmp_path / "loop_conditions.txt").write_text("1.2 0 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        lf.main(["loop_figures", "power_up"])
+    assert "power_up_vdd.txt" in str(stop.value)
+    np.savetxt(tmp_path / "power_up_vdd.txt", np.column_stack(pin_ramp(t)))
+    lf.main(["loop_figures", "power_up"])          # with the file it prints its figures

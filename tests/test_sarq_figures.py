@@ -87,3 +87,120 @@ def test_committed_plan_checks_both_sides_of_every_threshold():
         yk = (k - 7) * 800.0 / 15
         assert (pytest.approx(yk - 12.0, abs=1e-3), k) in [(y, c) for y, c in checked]
         assert (pytest.approx(yk + 12.0, abs=1e-3), k + 1) in [(y, c) for y, c in checked]
+
+
+# ---- cmp_setup_ps: the setup margin of CMP at the bit flops' pins
+
+EDGE = 10e-12        # 10-90 % ramps: a crossing of VDD/2 sits at the given time
+
+
+def level(t, transitions, start=0.0):
+    """A logic waveform: `start` (0 or 1) then each (time, new level); crossings at those times."""
+    v = np.full_like(t, start * VDD)
+    for when, new in transitions:
+        ramp = np.clip((t - when) / EDGE + 0.5, 0.0, 1.0)
+        v = np.where(t >= when - EDGE / 2, (1 - ramp) * v[np.searchsorted(t, when - EDGE / 2)] + ramp * new * VDD, v)
+    return v
+
+
+FLOPS = {"ck_b3": [("cmp", False), ("cmp_n", True)], "ck_b2": [("cmp", False), ("cmp_n", True)],
+         "ck_b1": [("cmp", False), ("cmp_n", True)], "ck_q": [("cmp", False)]}
+
+
+def setup_waves(cycles):
+    """cycles: per cycle a list of four (decision time, bit, clock delay after CMP, inverter delay).
+
+    Cycle k spans [k x 25 ns, (k + 1) x 25 ns). A 1 decision raises CMP at its time and drops it
+    0.6 ns later (comparator reset); cmp_n follows inverted after the inverter delay; the decision's
+    gated clock rises `clock delay` after the decision and falls 0.3 ns after it.
+    """
+    t = np.arange(0, 25e-9 * len(cycles) + 1e-9, 1e-12)
+    cmp, cmpn, cks = [], [], {ck: [] for ck in s.GATED_CLOCKS}
+    for k, decisions in enumerate(cycles):
+        for ck, (when, bit, ckdel, invdel) in zip(s.GATED_CLOCKS, decisions):
+            at = k * 25e-9 + when
+            if bit:
+                cmp += [(at, 1), (at + 0.6e-9, 0)]
+                cmpn += [(at + invdel, 0), (at + 0.6e-9 + invdel, 1)]
+            cks[ck] += [(at + ckdel, 1), (at + ckdel + 0.3e-9, 0)]
+    cols = {"cmp": level(t, cmp), "cmp_n": level(t, cmpn, start=1)}
+    cols.update({ck: level(t, tr) for ck, tr in cks.items()})
+    starts = [(k * 25e-9, (k + 1) * 25e-9) for k in range(len(cycles))]
+    return t, cols, starts
+
+
+def test_cmp_setup_known_answer_at_the_inverted_pin():
+    # every decision a 1: CMP 80 ps ahead of its clock, cmp_n 30 ps later than CMP: 50 ps
+    d = [(2e-9 + 2e-9 * i, 1, 80e-12, 30e-12) for i in range(4)]
+    t, cols, starts = setup_waves([d])
+    assert s.cmp_setup_ps(t, cols, VDD, starts, FLOPS) == pytest.approx(50.0, abs=1.5)
+    # the last decision's clock takes CMP only (Q0): with 20 ps there, it is the worst
+    d2 = d[:3] + [(8e-9, 1, 20e-12, 30e-12)]
+    t, cols, starts = setup_waves([d2])
+    assert s.cmp_setup_ps(t, cols, VDD, starts, FLOPS) == pytest.approx(20.0, abs=1.5)
+
+
+def test_cmp_setup_worst_in_both_orders():
+    good = [(2e-9 + 2e-9 * i, 1, 200e-12, 20e-12) for i in range(4)]     # 180 ps
+    poor = [(2e-9 + 2e-9 * i, 1, 70e-12, 20e-12) for i in range(4)]      # 50 ps
+    for order in ((good, poor), (poor, good)):
+        t, cols, starts = setup_waves(list(order))
+        assert s.cmp_setup_ps(t, cols, VDD, starts, FLOPS) == pytest.approx(50.0, abs=1.5)
+
+
+def test_cmp_setup_late_data_is_negative():
+    # CMP rises 40 ps after the clock (and cmp_n 20 ps later): -60 ps at the inverted pin
+    d = [(2e-9, 1, 200e-12, 20e-12), (4e-9, 1, -40e-12, 20e-12), (6e-9, 0, 200e-12, 20e-12), (8e-9, 0, 200e-12, 20e-12)]
+    t, cols, starts = setup_waves([d])
+    assert s.cmp_setup_ps(t, cols, VDD, starts, FLOPS) == pytest.approx(-60.0, abs=1.5)
+
+
+def test_cmp_setup_zero_decision_counts_from_the_last_change():
+    # decision 2 is a 0: CMP last changed at decision 1's reset (2.6 ns); clock at 4.05 ns -> 1450 ps;
+    # the others are 1s with 300 ps of margin, so the 0 decision is not the worst
+    d = [(2e-9, 1, 300e-12, 0.0), (4e-9, 0, 50e-12, 0.0), (6e-9, 1, 300e-12, 0.0), (8e-9, 1, 300e-12, 0.0)]
+    t, cols, starts = setup_waves([d])
+    assert s.cmp_setup_ps(t, cols, VDD, starts, FLOPS) == pytest.approx(300.0, abs=1.5)
+
+
+def test_cmp_setup_missing_clock_fails():
+    d = [(2e-9 + 2e-9 * i, 1, 80e-12, 30e-12) for i in range(4)]
+    t, cols, starts = setup_waves([d])
+    cols["ck_b2"] = np.zeros_like(t)
+    with pytest.raises(m.MeasureError):
+        s.cmp_setup_ps(t, cols, VDD, starts, FLOPS)
+
+
+NETLIST = """.subckt sar_ctrl CLK PD RDY CMP BPD
+X1 n30 CMP VDD VSS sg13g2_inv_1
+X2 SU2 ck_b3 n30 n53 VDD VSS sg13g2_dfrbpq_1
+X3 SD2 ck_b3 CMP n53 VDD VSS sg13g2_dfrbpq_1
+X4 SD1 ck_b2 CMP n53 VDD VSS sg13g2_dfrbpq_1
+X5 SD0 ck_b1 CMP n53 VDD VSS sg13g2_dfrbpq_1
+X6 Q0 ck_q CMP rel VDD VSS sg13g2_dfrbpq_1
+X7 Q2 ck_q SD1 rel VDD VSS sg13g2_dfrbpq_1
+.ends sar_ctrl
+"""
+
+
+def test_cmp_flops_reads_the_netlist():
+    got = s.cmp_flops(NETLIST)
+    assert got["ck_b3"] == [("cmp", False), ("cmp_n", True)]
+    assert got["ck_b2"] == [("cmp", False)]
+    assert got["ck_q"] == [("cmp", False)]          # Q2's D is SD1, not CMP
+
+
+def test_cmp_flops_renamed_net_or_missing_clock_fails():
+    with pytest.raises(m.MeasureError):
+        s.cmp_flops(NETLIST.replace("n30", "n31"))  # the deck saves n30 only
+    with pytest.raises(m.MeasureError):
+        s.cmp_flops(NETLIST.replace("X5 SD0 ck_b1 CMP", "X5 SD0 ck_b1 SD1"))
+    with pytest.raises(m.MeasureError):
+        s.cmp_flops("")
+
+
+def test_cmp_flops_of_the_built_netlist():
+    if not s.CELLS.exists():
+        pytest.fail(f"{s.CELLS} is missing: run `make logic`")
+    got = s.cmp_flops(s.CELLS.read_text())
+    assert set(got) == set(s.GATED_CLOCKS)

@@ -1,0 +1,165 @@
+Design review table
+===================
+
+One row block per finding of the project's reviews, with the failing case, its severity, the fix
+(or the reason for none) and the test or run that guards it:
+
+* **R1-R7**: the review of the architecture plan's first draft, before any circuit existed (three
+  readings, each hunting one kind of failure: ordinary operation; limits, errors and mode changes;
+  budgets). Each is fixed in the architecture; none eased a requirement.
+* **T1, T2, F1-F3**: the review of the first cut (schematic, commit f7bd7e1): the landed netlists,
+  benches and results at the worst corners and their crossings, short decks, ``.ac`` and ``.noise``
+  runs of the filter, and the loop transients at tt in pieces of 0.3-1.12 us.
+* **S1-S3**: the second review of the plan, read from the plan and the specification (nothing
+  simulated).
+
+Severity: *fails a row* (a row of the specification or of the project would fail), *no figure* (a
+row gives no value, so nothing can be signed off), *loses margin* (a row passes with less margin
+than planned, or is at risk at a corner not yet run), *unguarded* (no bench reached the case).
+
+Figures quoted below are from the review named in each row (schematic). Rows still open, with their
+reasons and best figures, are in ``signoff/pending``; the figures of the last CI run are in the
+README's results table and ``doc/results.md``. Where a guard names a bench or row that is not in
+``signoff/ctdsm.toml`` yet, that bench is being built, and the row stands in ``signoff/pending``
+until it runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Guard
+   * - R1 the filter carried the signal; the CDAC had no room for the comparator
+     - The draft sampled VIN with gain 1 and V_L on C_S (a = 0.72): V_L about 0.97 u, +-0.45 V at
+       -3 dBFS, beyond the OTA's +-0.35 V at 1.08 V; the comparator's 35-65 fF left every SAB value
+       1.3-1.8x off.
+     - fails a row (SNDR)
+     - All top-plate capacitance samples VIN, V_L goes on C_S only (``design/cdac.spice``): V_L
+       carries only shaped error, STF(DC) = 1, the comparator's capacitance is part of beta.
+     - ``loop_sine`` and ``loop_dc`` print ``vl_peak_mv``, rows ``vl_peak_sine`` and ``vl_peak_dc``
+       (<= 300 mV); ``cdac_step`` measures beta.
+   * - R2 the loop was released before its bias was up
+     - ss_cold: the bias may take 1 us (cycle 40), the loop left reset at cycle 33, inside the DC
+       mean and the wake-up window: 7 cycles at 0.5 FS error cost 1.4 % FS.
+     - fails a row (``dc_tracking``, ``wakeup_settled``)
+     - Bias within 5 % by 0.4 us loaded by the OTA, OTA common mode settled by 0.5 us, release after
+       cycle 20, VALID after cycle 36 (``rtl/sar_ctrl.sv``).
+     - ``bias_start`` loads the bias with the OTA, rows ``bias_startup_time``, ``bias_started``;
+       ``loop_dc`` prints ``release_cycle``, row ``loop_release`` (= 21) at every corner.
+   * - R3 the sine and power records included the wake-up
+     - ``loop_sine`` skipped 32 cycles, exactly the hold: a 10-cycle settling tail of 0.01 FS in a
+       512-point record limits SNDR to about 54 dB; ``power`` averaged over the hold.
+     - fails a row (``sndr_transistors_tt``, ``power_tt`` measured wrong)
+     - Records start after VALID: 48 + 512 cycles for ``loop_sine``, 48 + 64 for ``power``.
+     - ``ctdsm.measure.first_valid_cycle`` and ``ctdsm.loop_figures`` with unit tests (a VALID trace
+       with a known edge); ``loop_sine`` prints ``first_cycle``, row ``sine_record_after_valid``;
+       ``power`` averages cycles 49-112 and prints ``first_cycle``.
+   * - R4 a running clock drew the power-down budget
+     - ff_hot: CLK kept clocking the wake-up counter, the VALID and reset flops and the RDAC latches,
+       about 1 uA per flop at 40 MHz: 12-15 uA against 10 uA before leakage.
+     - fails a row (``pd_current``)
+     - A kit clock-gate cell on CLK at the macro input, closed while PD is high
+       (``design/ctdsm.spice``); power-down budget 5 uA, leakage only.
+     - ``pd`` keeps CLK at 40 MHz through power-down entry, averages 1.2 us, runs the synthesised
+       logic on transistors; row ``pd_current``.
+   * - R5 mid-rail common modes did not fit 1.08 V at -40 C
+     - ss_cold: sg13_lv thresholds near 0.6 V; an OTA input near 0.55 V leaves a tailed pair about
+       0.1 V for its tail; a transmission gate at 0.6 V does not conduct; the comparator starves.
+     - fails a row (every row at ss_cold)
+     - gm/ID tables at ss_cold first; input common mode 0.30 V and PMOS inputs
+       (``doc/headroom.md``); gate-boosted switches where the tables ask.
+     - ``make tables`` and ``doc/headroom.md``; ``ota_loop`` prints ``sat_margin_mv``, row
+       ``ota_sat_margin`` (>= 50 mV) at every corner.
+   * - R6 the start-up row could not be measured as drafted
+     - Timed from the start of a 10 us ramp no design meets 1 us; timed from its end a ``WHEN``
+       measure may find no crossing and keep a stale value; a start-up device that never turns off
+       passes.
+     - no figure (or a wrong one)
+     - Time from VDD reaching its value (0 when already within 5 %), fail on a missing measure,
+       print the start-up device's final current.
+     - ``bias_start`` prints all three; rows ``bias_startup_time`` and ``bias_startup_off``
+       (<= 1 % of the bias current).
+   * - R7 the RDAC unit missed its sigma, its delay and its simulation
+     - 187.5 kOhm in 900 um2 gives 0.059 %, not 0.05 %; about 120 fF delays the unit current by
+       3.8 ns (0.15-0.17 Ts), beyond the draft's 0.1 Ts; one rppd instance shows the loop no delay.
+     - fails a row (SNDR on the model)
+     - Units of about 1200 um2 (W 1.3 um, L 930 um), each of four series pieces
+       (``design/rdac.spice``); the loop designed for 0.67 Ts of excess delay (k1 1.73, k2 0.78,
+       beta 0.98); the noise sum redone.
+     - ``rdac_unit``: a fixed-seed Monte Carlo of the unit and its current delay, row
+       ``rdac_unit_sigma`` (<= 0.05 %); the model is to simulate the unit for its delay (the model
+       is not built yet).
+   * - T1 the loop transient does not finish
+     - ``loop_dc`` at tt, 0 FS stopped at 4.576 us with 'timestep too small' on every machine; in CI
+       2 of 9 ``loop_dc`` runs, ``loop_sine`` (cycle 428 of 560), ``power`` and ``sarq`` (tt,
+       ss_cold) stopped the same way.
+     - no figure (the binding loop rows)
+     - A 50 ps maximum time step in every long deck: a step of 200 ps or more into the latch's
+       regeneration (time constant about 20 ps) let ngspice 45's Newton iterate diverge
+       (``doc/failures/loop-timestep.md``); the benches' supply network damped at its one place,
+       ``benches/include/supply_net.spice`` (``doc/failures/power-timestep.md``).
+     - The 50 ps step bound in every long deck; every CI run finishes; ``make dc-sweep`` (``loop_dc``
+       at tt at 18 inputs, -0.85 to +0.85 FS, recorded in ``doc/dc_sweep.md``).
+   * - T2 the SNDR on transistors misses: a flat, unshaped floor in band
+     - ``loop_sine`` at tt with the 50 ps bound: 55.3 dB against 64; a flat in-band floor near -67
+       dBc a bin from the RDAC's dynamic error: the switch gates cross 266-367 ps after the gated
+       clock falls, rise and fall differ by up to 130 ps, so each code change injects a code- and
+       direction-dependent charge.
+     - fails a row (``sndr_transistors_tt``)
+     - Every RDAC unit switches with the same edge at the same instant in both directions (drivers
+       matched to their loads in rise and fall; the retiming latch never drives a switch gate).
+     - Bench ``rdac_step``, rows ``rdac_skew`` and ``rdac_step_error``; row
+       ``sndr_transistors_tt`` in CI.
+   * - F1 the top-plate sampling switch is weak at the top of the input range
+     - ss_cold: the NMOS switch with its gate at VDD is 11.2 kOhm at VIN 0.50 V (tau 4.2 ns); after
+       11 ns of track a 0.25 V step (overload recovery) leaves 143 mV. No bench reached it.
+     - loses margin (overload recovery at ss_cold at risk)
+     - The designer's choice among a bootstrapped switch, a lower input common mode and a
+       complementary gate.
+     - Bench ``top_settle`` (row ``top_settle``: the top-plate error after the largest D[n-1] step
+       at both ends of the input range, every corner); bench ``overload`` (row
+       ``overload_recovery``).
+   * - F2 the OTA's gain falls at the hot corners, and the resonator's Q with it
+     - ``a0_db`` 48.5 dB at tt, 43.9 dB at ff_hot; at ff_hot the filter's gain is x0.35 at V_L =
+       +-0.3 V, so the ``vl_peak`` rows pass where the OTA has lost 65 % of its gain; about 3.6 dB
+       of SQNR lost at ff_hot; 47.4 mV of saturation margin at sf, 1.08 V, 125 C.
+     - loses margin
+     - More stage-1 gain, a wider feed-forward pair and tail; the bound on V_L set from the gain
+       that the loop needs.
+     - ``ota_loop`` rows ``ota_a0`` and ``ota_gain_at_vl_peak`` at every corner; the crossed-corner
+       table ``doc/crossed_corners.md``.
+   * - F3 the noise budget at ss_cold is thin
+     - An outside estimate: quantization noise near 104 uV at ss_cold, the filter's 27 uV and 55 uV
+       of RDAC mismatch make about 121 uV against 126 uV.
+     - loses margin (an estimate, not a shown failure)
+     - None yet: nothing has failed; the budget is judged where the specification judges SNDR, on
+       the model at the worst corner.
+     - The project's model, with the filter from ``.ac`` and the noise from ``.noise`` at each
+       corner, row ``sndr_model``: not built yet (``signoff/pending``).
+   * - S1 no bench checked a code converted by the real SAR logic
+     - The loop decks run the logic's RTL in d_cosim; a fault of the synthesised netlist (a
+       glitching gated clock, a late CMP at the bit flops) would pass every block bench.
+     - unguarded
+     - ``sarq`` runs the CDAC, the comparator and the synthesised logic as kit cells on
+       transistors, through a plan of both sides of every threshold (``scripts/sarq_plan.py``).
+     - Rows ``sar_codes`` (no wrong code) and ``sar_complete`` at every corner; ``sarq`` prints
+       ``cmp_setup_ps``, the setup margin of CMP at the bit flops' pins (RDY, their clock, rises
+       only 8-37 ps after OUTP at the d_cosim view's bridges), row ``sar_cmp_setup``.
+   * - S2 ``sar_spare`` measured with logic that was not placed or routed
+     - ``sarq`` uses the yosys netlist without wires, buffers or placement; routed wiring adds delay
+       to every decision of the SAR loop.
+     - loses margin (unknown)
+     - None yet: the logic's flow does not exist; the routed netlist with its extracted wiring
+       belongs in ``sarq`` once it does.
+     - ``signoff/pending`` row ``sarq_routed_logic``.
+   * - S3 no reset when the supply rises with PD low
+     - PD is the logic's only reset: with PD low while VDD rises, the wake-up counter, VALID, the
+       loop reset and the code register start from whatever state the supply ramp leaves.
+     - unguarded (a use outside the port table's rule)
+     - No power-on reset in the macro: the port table says PD must be high while VDD rises and
+       until VDD is within 1.08-1.32 V. The ramp with PD high is simulated.
+     - Bench ``power_up``: VDD ramps from 0 over 10 us with PD high, PD released once VDD is within
+       range, the loop run 100 cycles; rows ``power_up_no_overload`` and ``power_up_settled`` at tt.

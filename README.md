@@ -36,7 +36,7 @@ filter carries only shaped quantization error, and no direct feedback DAC is nee
 | VDD, VSS | supply | 1.08-1.32 V, one supply for analog and logic |
 
 Common modes, every block's ports and the cycle: `doc/blocks.md`. Top level: `design/ctdsm.spice` (included by
-the benches). Headroom choices: `doc/headroom.md`. Design review guards: `doc/review.md`.
+the benches). Headroom choices: `doc/headroom.md`. Design review guards: `doc/design_review.rst`.
 
 ## Results
 

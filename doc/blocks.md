@@ -10,7 +10,7 @@ the top plate first). Logic-level helpers inside analog blocks are kit cells of 
 
 | node | level | why |
 |---|---|---|
-| VINP, VINN common mode | 0.30 V | PMOS inputs at ss_cold keep 0.17 V for their tail; NMOS top-plate switches keep 0.58 V of gate drive at 1.08 V |
+| VINP, VINN common mode | 0.30 V | PMOS inputs at ss_cold keep 0.17 V for their tail; the bootstrapped NMOS top-plate switches hold their gate drive at 0.71 VDD over the input range |
 | OTA input (virtual ground) common mode | about 0.36 V | set by R_IN to 0.30 V, the RDAC to its VREF/2 mean and R2 to the output common mode |
 | OTA output common mode (V_L) | 0.50 V = VREF/2 | half of VREF: the C_S bottom plates then move by +-0.5 V when they leave V_L for VREF (SAR groups) or VSS (fixed part), and the top plates' common mode after sampling is 0.335 V (design/cdac.spice) |
 | comparator input common mode | 0.30 V | the top plates follow VIN |
@@ -22,7 +22,7 @@ the top plate first). Logic-level helpers inside analog blocks are kit cells of 
 | `bias` | `VDD VSS PD VBP VBN` | self-biased constant-gm beta multiplier with start-up; VBP is the gate of the PMOS unit (w=10u l=0.5u), VBN that of the NMOS unit (w=20u l=2u), both at the unit current (16 uA at tt); PD high turns every branch off and parks VBP at VDD, VBN at VSS. The OTA needs no cascode lines, so there are none |
 | `ota` | `VDD VSS PD VREF INP INN OUTP OUTN VBP VBN` | two-stage, feedforward-compensated, fully differential; CMFB on both stages (stage 1 resistive sense, stage 2 error amplifier); output common mode set to VREF/2; every current mirrored from VBP/VBN, so PD reaches it through the bias lines (and opens its VREF divider) |
 | `sab` | `VDD VSS VINP VINN XP XN YP YN RST` | loop-filter passives around the OTA: R_IN from VIN to X, C2 and R2 from Y to X of the same side, C1 in series with R1 from Y to X of the other side; RST high shorts C1 and C2. The top level ties OTA INP/INN to XP/XN and OTA OUTN/OUTP to YP/YN |
-| `rdac` | `VDD VSS VREF PD CK Q3 Q2 Q1 Q0 OP ON B3 B2 B1 B0` | four retiming latches, transparent while CK (the gated CLK) is low, take Q at the CLK falling edge and show it on B3..B0 (in PD CK stays low and Q = 8 passes); PD opens the DAC's two rail switches so that every unit floats. OP takes the units that go to VREF for a one bit, ON the complementary units |
+| `rdac` | `VDD VSS VREF PD CK Q3 Q2 Q1 Q0 OP ON B3 B2 B1 B0` | one driver slice a bit (a complementary latch, transparent while CK, the gated CLK, is low, and two identical switch-gate drivers, each loaded by eight unit switches) takes Q at the CLK falling edge, switches the units and shows the code on B3..B0 (in PD CK stays low and Q = 8 passes); PD opens the DAC's two rail switches so that every unit floats. OP takes the units that go to VREF for a one bit, ON the complementary units |
 | `cdac` | `VDD VSS VREF VINP VINN VLP VLN TRK B3 B2 B1 B0 SU2 SD2 SU1 SD1 SU0 SD0 TOPP TOPN BPD` | C_S, C_ELDC with its switched part C_ESW, top-plate and bottom-plate switches and their kit-cell drivers; BPD rises once the bottom plates have left V_L and D[n-1]; SD_k moves the p-side group k down, SU_k the n-side group (monotonic switching) |
 | `comparator` | `VDD VSS INP INN CK OUTP OUTN RDY` | double-tail; CK high evaluates, low resets (OUTP = OUTN = 0, RDY = 0); RDY high once OUTP and OUTN differ |
 | `sar_ctrl` | `CLK PD RDY CMP BPD TRK CMPCK SU2 SD2 SU1 SD1 SU0 SD0 Q3 Q2 Q1 Q0 RSTL VALID CKEN` | asynchronous SystemVerilog, `rtl/sar_ctrl.sv`; CLK is the gated clock |

@@ -26,9 +26,10 @@ schematic-level device sweeps in ngspice 45 with the kit's sg13_lv models, W = 1
 - **Output common mode 0.50 V = VREF/2**, the CDAC's mid level, so the C_S bottom plates carry no
   common-mode step at sampling.
 - **Comparator input: PMOS pair** at 0.30 V, for the same reason as the OTA.
-- **Top-plate switches: NMOS with the gate at VDD.** VIN per side spans 0.10-0.50 V; at 0.50 V and
-  1.08 V the gate drive is 0.58 V, above the 0.45 V that gm/ID 15 needs at ss_cold, so no gate
-  boosting is asked for in this first cut. The C_S bottom plates follow V_L near 0.5 V: transmission
-  gates.
+- **Top-plate switches: bootstrapped NMOS.** VIN per side spans 0.10-0.50 V. The first cut had the
+  gate at VDD (0.58 V of drive at 0.50 V and 1.08 V) and the switch was 11.2 kOhm there at ss_cold:
+  the top plate kept 84 mV of the largest D[n-1] step (design-review F1, `top_settle`). The gate now
+  sits at VIN + 0.71 VDD in track (doc/failures/cdac-top-switch.md). The C_S bottom plates follow
+  V_L near 0.5 V: transmission gates.
 - 10 % of FO4 delay per bit of the SAR loop: FO4 of sg13_lv inverters is 64 ps at tt and 99 ps at
   ss_cold (tables/delay_*.csv).

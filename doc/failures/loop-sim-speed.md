@@ -37,3 +37,23 @@ Still open: a 288-cycle run takes about 47 minutes and the 560-cycle sine record
 6 minutes planned; CI runs them in parallel. A shorter sine record was tried first on a throwaway
 discrete-time sketch of the loop (not committed; the project's model is not built yet): a 256-point record scattered from 48 to 72 dB over four start points, against
 67.8-70.8 dB for 512 points and 70.7 dB for 8192), so the record stays at 512.
+
+## 2026-12-20: with the 50 ps step bound, the new RDAC and the bootstrapped top-plate switch
+
+Measured with `rusage` in the decks (ngspice's transient analysis time, which is wall time; every
+run side by side with 8-11 others on the 8 cores, schematic, `loop_dc` at tt, 0.25 FS, to 2.0 us =
+80 cycles of simulated time including the 100 ns of power-down):
+
+| settings | time points a cycle | Newton iterations a point | iterations a cycle | analysis time | codes against reltol 1e-3 |
+|---|---|---|---|---|---|
+| reltol 1e-3, 50 ps bound (the decks) | 650 | 2.94 | 1911 | 1319 s | - |
+| reltol 2e-3, xtrtol 2, 50 ps bound | 548 | 2.75 | 1506 | 1075 s | cycles 21-75: all 55 equal |
+| reltol 2e-3, xtrtol 2, 100 ps bound | - | - | - | stopped at 0.802 us, 'timestep too small' | - |
+| reltol 1e-3, chgtol 1e-12, 100 ps bound (0 FS) | 300 | 6.7 | 2000 | stopped at 1.501 us | - |
+| reltol 1e-3, abstol 1e-9, vntol 1e-4, chgtol 1e-12, 100 ps bound (0 FS) | - | - | - | stopped at 0.526 us | - |
+
+A 100 ps bound stops (the divergence into the latch's regeneration, doc/failures/loop-timestep.md)
+and saves no iterations: with fewer points, each needs more Newton iterations. The bound costs
+little; the cost a cycle is set by the iterations (1500-1900 a cycle) and by the device count.
+A cycle costs 10-17 s of wall time with 8-11 runs side by side, against 4.1-4.3 s of one core
+measured before (the shared tool notes): runs side by side slow each other by about two.

@@ -1,30 +1,30 @@
-# Loop and quantizer transients stop with 'timestep too small'
+# Loop and quantizer transients stopped with 'timestep too small'
 
-Seen (schematic runs, ngspice 45, the logic in d_cosim for the loop decks):
-- `loop_dc` at tt, input 0 FS, in the CI run of 2026-12-19 (commit 3da4f6b): stopped at 4.576 us
-  (cycle 180 of 288), "cause unrecorded", timestep 6.25e-22 s.
-- earlier `loop_dc` runs with reltol 2e-3: 1.40457 us (input 0.5 FS, the fourth comparator decision
-  of cycle 53; repeated to the picosecond with KLU or SPARSE, with rshunt 1e12 and with gmin 1e-10),
-  1.98 us (loop_sine), 2.23 us (input -0.5 FS).
-- `sarq` at ss_cold in the same CI run: stopped at 0.306 us, "trouble with node vlp" (the bench's
-  V_L source, a PWL with 200 ps steps behind 100 Ohm).
+Seen (schematic, ngspice 45): in the CI run of 2026-12-19 (commit 3da4f6b) two of nine `loop_dc`
+runs, `loop_sine` (cycle 428 of 560), `power` (1.088 us) and `sarq` at tt and ss_cold stopped with
+'timestep too small', time step 6.25e-22 s, "cause unrecorded" or a node named (vlp, vsupr). The
+same deck stopped at the same instant on two machines (`loop_dc` at tt, 0 FS: 4.576 us), and a 1 %
+change of a decoupling capacitor moved or removed a stop. Cheap reproductions (deck settings of
+commit f7bd7e1): `loop_dc` at tt with chgtol 1e-12 stopped at 504.6 ns (0 FS), 504.3 ns (+0.5 FS),
+1.5545 us (-0.5 FS); with abstol 1e-9, vntol 1e-4 and chgtol 1e-12 at 176.2 ns.
 
-Cause: not found yet. What is known: the stops come at a comparator decision or at a source step,
-every one with the time step at ngspice's floor, and tighter tolerances move them (reltol 1e-3
-passed the 1.40457 us stop; the default chgtol passed the first clock edge of the benches with the
-logic on transistors). The XSPICE bridges force trtol to 1, and raising it again is refused by the
-Icarus shim (time reversal).
+Cause (measured with the kit's compiled device models wrapped to log their inputs; the shared tool
+notes, "Long transients"): the stops come at a comparator decision. The time step has grown to
+70-100 ps in the quiet part of the cycle; the next attempt, about 200 ps, lands in the latch's
+regeneration, whose time constant is about 20 ps at tt (comp_speed at tt, 2026-12-20: decision 392
+ps at 1 mV, 345 ps at 10 mV, 47 ps a decade), so one step spans a gain of about e^10. Newton's
+iterate diverges to 1e6-1e11 V. ngspice 45 then cuts the step but does not restore the solution
+vector; the compiled models (psp103, r3_cmc) read the diverged iterate on every retry, return NaN,
+and the factorisation calls the matrix singular until the step reaches its floor. The node that
+ngspice names is the first failing node in netlist order, not the cause; the stops at vlp (sarq)
+and vsupr (power) are the same mechanism at other decisions.
 
-Tried after that CI run (schematic, `signoff sim sarq` in a copy of the project, nothing committed):
-the V_L source of sarq with 2 ns ramps and no breakpoint where its value stays. The ss_cold run then
-went on to 1.313 us (cycle 49, 0.6 ns after the CLK falling edge, when the transmission gates
-reconnect the C_S bottom plates to V_L) and stopped again at vlp. In the bench vlp has no
-capacitance of its own: the 100 Ohm source is all that takes the bottom plates' charge, where in the
-loop the OTA's output carries about 3 pF of filter capacitance. A load at vlp like the filter's is
-the next thing to try.
+Fix: a maximum time step of 50 ps in every long deck (`tran ... 0 50p`: loop_dc, loop_sine, power,
+pd, sarq, and every new loop deck), stated beside the tran line with the latch's time constant: no
+step can span more than about 2.5 time constants of the regeneration, so the first attempt into it
+converges and the diverged iterate never arises. No tolerance was changed for it.
 
-Next: find the node at the stop (a raw file of the last nanoseconds, with the comparator's latch
-and the bridges' nodes), try the d_cosim bridges' edges (the dac_bridge ramps of 190 and 110 ps into
-kit-cell inputs) and a comparator latch node with a defined reset path, and, for sarq, ramps on the
-V_L source as long as the kit cells' edges. Until then the rows these runs feed stand in
-signoff/pending with the runs that stopped named.
+Shown (working tree of 2026-12-20, the first-cut RDAC, `signoff sim` at tt, each run to 2.0 us, 76
+cycles, past its old stop): the four cheap reproductions all finished (chgtol 1e-12 at 0, +0.5 and
+-0.5 FS; abstol 1e-9 with vntol 1e-4 and chgtol 1e-12 at 0 FS), with no 'timestep too small'. The
+CI runs of every long bench at every corner finish; their times are in README's results.

@@ -5,12 +5,15 @@ Seen: in the CI run of 2026-12-19 (commit 3da4f6b), `power` at tt stopped at 1.0
 cells on transistors (power, pd, sarq) stopped the same way at the first clock edge (0.1 us) when
 chgtol was 0.1 fC, and passed that edge at ngspice's 0.01 fC.
 
-Cause (not yet shown): vsupr is the node between the bench's 0.5 Ohm supply resistance and its
-2 nH of package inductance, which rings with the 100 pF of on-chip decoupling (about 350 MHz, Q near
-9). The synthesised logic draws its current in steps of tens of picoseconds; the bench's supply is
-the stiffest part of the circuit, and the time step collapses there. Only the benches with the
-logic on transistors show it; the loop decks (the same supply, logic in d_cosim) have not.
+Cause: the stop is the mechanism of doc/failures/loop-timestep.md (a Newton attempt on a long step
+into the comparator latch's regeneration diverges, and ngspice's retries start from the diverged
+iterate); vsupr is only the first failing node in netlist order. A second fault of the bench came
+to light on the way: vsupr sits between the bench's 0.5 Ohm supply resistance and its 2 nH of
+package inductance, which with the 100 pF of on-chip decoupling rang at about 356 MHz with Q near
+9, a pin impedance peaking at 40 Ohm that no package has.
 
-Fix, still to do: damp the bench's supply (a series resistance across the package inductance, as
-the package's own loss, or an RC snubber at the pin), rerun `power` at tt, and keep the supply's
-impedance named in the deck. Until then power_tt stands in signoff/pending with no figure.
+Fix: the 50 ps step bound in every long deck (doc/failures/loop-timestep.md), and the package's
+own loss in the benches' one supply network (benches/include/supply_net.spice): 4.7 Ohm across the
+2 nH, Q near 1, the pin's impedance 0.5 Ohm at DC and 4.7 Ohm at its peak. `power` at tt then
+finished: 0.718 mW (VDD 0.649, VREF 0.070; schematic, working tree of 2026-12-20, about 59 minutes
+of wall time beside other runs).
