@@ -102,15 +102,19 @@ until it runs.
        (``doc/failures/loop-timestep.md``); the benches' supply network damped at its one place,
        ``benches/include/supply_net.spice`` (``doc/failures/power-timestep.md``).
      - The 50 ps step bound in every long deck; every CI run finishes; ``make dc-sweep`` (``loop_dc``
-       at tt at 18 inputs, -0.85 to +0.85 FS, recorded in ``doc/dc_sweep.md``).
+       at tt at 18 inputs, -0.85 to +0.85 FS, to be recorded in ``doc/dc_sweep.md``; built, not run
+       yet: ``signoff/pending`` row ``dc_sweep_run``).
    * - T2 the SNDR on transistors misses: a flat, unshaped floor in band
      - ``loop_sine`` at tt with the 50 ps bound: 55.3 dB against 64; a flat in-band floor near -67
        dBc a bin from the RDAC's dynamic error: the switch gates cross 266-367 ps after the gated
        clock falls, rise and fall differ by up to 130 ps, so each code change injects a code- and
        direction-dependent charge.
      - fails a row (``sndr_transistors_tt``)
-     - Every RDAC unit switches with the same edge at the same instant in both directions (drivers
-       matched to their loads in rise and fall; the retiming latch never drives a switch gate).
+     - Every RDAC unit switches with the same edge at the same instant in both directions: one
+       driver slice a bit (a complementary latch into two identical switch-gate drivers, each loaded
+       by eight unit switches, dummies filling the small bits), drivers sized so that switch nodes
+       rise and fall together, rail switches of 2.5 Ohm (``doc/failures/rdac-inband-floor.md``):
+       skew 332 -> 28.5 ps, nonlinear step charge 9.0 -> 0.27 fC at tt.
      - Bench ``rdac_step``, rows ``rdac_skew`` and ``rdac_step_error``; row
        ``sndr_transistors_tt`` in CI.
    * - F1 the top-plate sampling switch is weak at the top of the input range
@@ -145,9 +149,11 @@ until it runs.
      - unguarded
      - ``sarq`` runs the CDAC, the comparator and the synthesised logic as kit cells on
        transistors, through a plan of both sides of every threshold (``scripts/sarq_plan.py``).
-     - Rows ``sar_codes`` (no wrong code) and ``sar_complete`` at every corner; ``sarq`` prints
+     - Rows ``sar_codes`` (no wrong code) and ``sar_complete`` at ss_cold in CI (tt and ff_hot run
+       outside CI: a kit-cell run costs about 30 minutes of one core); ``sarq`` prints
        ``cmp_setup_ps``, the setup margin of CMP at the bit flops' pins (RDY, their clock, rises
-       only 8-37 ps after OUTP at the d_cosim view's bridges), row ``sar_cmp_setup``.
+       only 8-37 ps after OUTP at the d_cosim view's bridges; with the kit cells CMP leads RDY by
+       74-101 ps and the gated clocks follow RDY by 149-271 ps), row ``sar_cmp_setup`` at ss_cold.
    * - S2 ``sar_spare`` measured with logic that was not placed or routed
      - ``sarq`` uses the yosys netlist without wires, buffers or placement; routed wiring adds delay
        to every decision of the SAR loop.

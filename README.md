@@ -27,10 +27,10 @@ filter carries only shaped quantization error, and no direct feedback DAC is nee
 
 | port | dir | meaning |
 |---|---|---|
-| VINP, VINN | in | IF input, 0.8 Vpp differential full scale, common mode 0.30 V (doc/headroom.md); 5 kOhm input resistors and the sampling top plates load it |
+| VINP, VINN | in | IF input, 0.8 Vpp differential full scale, common mode 0.30 V (doc/headroom.md); 5 kOhm input resistors and the sampling top plates load it, and each bootstrapped top-plate switch takes C_b x VIN from its pin every track (about 1.6 uA at 0.5 V, a 310 kOhm load) |
 | CLK | in | 40 MHz, 50 % duty. Low: track. Rising edge: sampling. High: SAR window |
 | VREF | in | 1.00 V reference, returned to VSS; feeds the RDAC units and the CDAC bottom plates |
-| PD | in | power-down, high = off, asynchronous; gates CLK at the macro input. **PD must be high while VDD rises** and stay high until VDD is within 1.08-1.32 V: PD is the logic's only reset, and with PD low through the ramp the wake-up counter, VALID and the code register start at random (no bench has ramped the whole macro yet) |
+| PD | in | power-down, high = off, asynchronous; gates CLK at the macro input. **PD must be high while VDD rises** and stay high until VDD is within 1.08-1.32 V: PD is the logic's only reset, and with PD low through the ramp the wake-up counter, VALID and the code register start at random (`power_up` ramps VDD over 10 us with PD high and releases PD once VDD is in range: the wake-up holds at tt; the same ramp with PD low has not been simulated to its end) |
 | D3..D0 | out | code 0-15, changes at the CLK falling edge, read at the rising edge; 8 in power-down and through the loop reset. V(D) = (2D - 15)/15 x 0.4 V |
 | VALID | out | low in power-down and through wake-up; high from cycle 37 after PD falls |
 | VDD, VSS | supply | 1.08-1.32 V, one supply for analog and logic |
