@@ -30,7 +30,8 @@ VCOND1 cvdd 0 {vdd}
 * from a run at reltol 1e-4 at cycle 31 (the first 10 cycles after the release agree), one code of
 * 43 in the mean of cycles 33-75 (0.16 % FS). The comparison asked for, the same codes as reltol
 * 1e-4 over 32 cycles, is not met by either: signoff/pending lists it. These settings take 18 %
-* fewer Newton iterations than reltol 1e-3.
+* fewer Newton iterations than reltol 1e-3. This record: 62.3 dB with these settings (CI verification
+* of 2026-12-20) against 63.7 dB at reltol 1e-3 (the same working tree), 1.4 dB apart.
 * Maximum time step 50 ps (the fourth tran argument). The comparator's latch regenerates with a time
 * constant of about 20 ps at tt (comp_speed: decision 392 ps at 1 mV, 345 ps at 10 mV, 47 ps a decade),
 * and goes from its input to the rails in about 300 ps. A step of 200 ps or more into that

@@ -57,7 +57,8 @@ def cost_per_cycle(deck_text, log_text):
 
 def runs(root):
     for log in sorted(Path(root).glob("**/run.log")):
-        start = min((p.stat().st_mtime for p in log.parent.iterdir() if p.name != "run.log"), default=None)
+        # lstat: a run folder may hold a link (d_cosim's compiled logic) whose target is older than the run
+        start = min((p.lstat().st_mtime for p in log.parent.iterdir() if p.name != "run.log"), default=None)
         if start is not None:
             yield log.parent, log.stat().st_mtime - start
 

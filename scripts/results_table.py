@@ -24,7 +24,7 @@ def main():
         sys.exit(f"results_table: {path} is not a signoff values.csv")
     table, units, netlists, order = defaultdict(list), {}, defaultdict(set), []
     for r in rows:
-        corner = next((c for c in CORNERS if r["where"] == c or r["where"].startswith(c + " ") or r["where"].startswith(c + "_")), r["where"])
+        corner = next((c for c in CORNERS if r["where"] == c or r["where"].startswith(c + " ") or r["where"].startswith(c + ",") or r["where"].startswith(c + "_")), r["where"])
         if r["row"] not in order:
             order.append(r["row"])
         table[(r["row"], corner)].append((r["where"], float(r["value"])))

@@ -40,50 +40,73 @@ the benches). Headroom choices: `doc/headroom.md`. Design review guards: `doc/de
 
 ## Results
 
-All figures below are **schematic** (every block as transistors, no layout drawn), from the CI run of
-2026-12-19 (`.ci/run` on a clean clone, commit 3da4f6b, ngspice 45, `signoff run`), unless a line says
-otherwise. The full table of every run is `doc/results.md` (generated from that run's
-spec/values.csv). Rows still open, with their reasons: `signoff/pending`.
+All figures below are **schematic** (every block as transistors, no layout drawn), from the CI
+verification of 2026-12-20 (`.ci/run` on a clean clone of commit 88a7d08, HOME empty, CI=true,
+ngspice 45, `signoff run -j 8`, 81 minutes), unless a line says otherwise. The full table of every
+run is `doc/results.md` (generated from that run's spec/values.csv). Rows still open, with their
+reasons: `signoff/pending`. The committed configuration differs from that run only in loop_sine's
+time limit (55 minutes there, 100 now: the run took 54) and in signoff/pending.
 
 | row (limit) | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|
-| dc_tracking, loop_dc err_pct (<= 1 % FS; inputs -0.5, 0, +0.5 FS; the values of the finished runs come from their post.log) | 0.23, **no value**, 0.23 | **no value**, 0.05, 0.18 | 0.23, 0.00, 0.23 | open: two of nine runs stopped (doc/failures/loop-timestep.md) |
-| dc_no_fs_run, loop_dc fs_run (<= 7 cycles) | 0, **no value**, 0 | **no value**, 0, 0 | 0, 0, 0 | open: same two runs |
-| wakeup_settled, loop_dc wake_err_pct (<= 1 % FS) | 0.05, **no value**, 0.00 | **no value**, 0.05, 0.05 | 0.05, 0.00, 0.05 | open: same two runs |
-| wakeup_no_overload, loop_dc wake_fs_run (<= 7 cycles) | 1, **no value**, 1 | **no value**, 0, 1 | 2, 0, 1 | open: same two runs |
-| sndr_transistors_tt, loop_sine sndr_db (>= 64 dB, tt) | **no value** | - | - | open: the run stopped at 10.78 us, cycle 428 of 560 (doc/failures/loop-timestep.md) |
-| power_tt, power p_mw (<= 4.5 mW, tt) | **no value** | - | - | open: the run stopped at 1.09 us (doc/failures/power-timestep.md) |
-| pd_current, pd i_ua (<= 10 uA, ff_hot) | - | - | 5.16 | met |
-| sar_spare, sarq spare_ns (>= 1 ns, ss_cold) | - | **no value** | (8.33 at ff_hot, not a row) | open: the run stopped at 0.31 us |
+| dc_tracking, loop_dc err_pct (<= 1 % FS; inputs -0.5, 0, +0.5 FS) | 0.26, 0.03, 0.26 | 0.23, 0.03, 0.23 | 0.29, 0.00, 0.29 | met |
+| dc_no_fs_run, loop_dc fs_run (<= 7 cycles) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
+| wakeup_settled, loop_dc wake_err_pct (<= 1 % FS) | 0.16, 0.00, 0.26 | 0.16, 0.00, 0.00 | 0.10, 0.00, 0.10 | met |
+| wakeup_no_overload, loop_dc wake_fs_run (<= 7 cycles) | 1, 0, 1 | 2, 0, 1 | 2, 0, 1 | met |
+| sndr_transistors_tt, loop_sine sndr_db (>= 64 dB, tt) | **62.3** (63.7 with reltol 1e-3, outside CI) | - | - | open: missed (signoff/pending; doc/failures/rdac-inband-floor.md) |
+| power_tt, power p_mw (<= 4.5 mW, tt; stretch 3 mW) | 0.72 | - | - | met, stretch met |
+| pd_current, pd i_ua (<= 10 uA, ff_hot) | - | - | 5.45 | met |
+| sar_spare, sarq spare_ns (>= 1 ns, ss_cold) | - | 3.71 | - | met |
 | comp_offset_sigma (<= 5 mV, 30 samples, tt, 1.08 V) | 3.47 | - | - | met |
-| ota_pm (>= 55 deg) | 103.2 | 107.6 | 101.9 | met |
-| ota_cm_pm (>= 45 deg) | 84.9 | 85.1 | 82.9 | met |
-| bias_startup_time, bias_start t_us (<= 1 us) | 0.061 | 0.085 | 0.077 | met |
-| bias_started, bias_start i_ua (>= 1 uA) | 32.8 | 20.2 | 55.3 | met |
+| ota_pm (>= 55 deg) | 87.0 | 92.9 | 84.8 | met |
+| ota_cm_pm (>= 45 deg) | 84.3 | 84.8 | 82.4 | met |
+| bias_startup_time, bias_start t_us (<= 1 us) | 0.102 | 0.142 | 0.124 | met |
+| bias_started, bias_start i_ua (>= 1 uA) | 32.1 | 19.4 | 54.9 | met |
 | sndr_model, model_agreement | - | - | - | not built (the model is a later stage) |
 | logic_bench, logic_reset_known (Icarus, RTL and gates) | 0, 0 | - | - | met |
 | logic_setup_slack, logic_hold_slack, logic_route_clean | - | - | - | not built (no flow script yet) |
-| project: ota_sat_margin (>= 50 mV) | 159 | 86 | 56 | met |
+| project: vl_peak_dc (<= 300 mV), loop_release (= cycle 21) | 58, 48, 61; 21 | 51, 41, 51; 21 | 94, 58, 85; 21 | met |
+| project: vl_peak_sine (<= 300 mV), sine_record_after_valid (>= 37) | 82; 49 | - | - | met |
+| project: ota_sat_margin (>= 50 mV) | 176.5 | 84.6 | 77.0 | met |
+| project: ota_a0 (>= 50 dB), ota_gain_at_vl_peak (>= 85 %) | 52.2; 97.8 | 53.7; 98.5 | **48.3**; 91.5 | ota_a0 open at ff_hot (signoff/pending) |
 | project: bias_startup_off, i_start_pct (<= 1 %) | 0.0003 | 0.000001 | 0.038 | met |
 | project: rdac_unit_sigma (<= 0.05 %, 30 samples, tt) | 0.037 | - | - | met |
-| project: loop_release (= cycle 21), vl_peak_dc (<= 300 mV) | 21; 47, **no value**, 44 | 21; **no value**, 54, 48 | 21; 93, 55, 104 | open: same two loop_dc runs |
-| project: sar_codes, sar_complete (no wrong or unfinished code) | **no value** | **no value** | 0 wrong of 30, 0 unfinished (spare 8.33 ns) | open: the tt and ss_cold runs stopped |
-| project: vl_peak_sine, sine_record_after_valid | **no value** | - | - | open: the loop_sine run stopped |
+| project: rdac_skew (<= 100 ps), rdac_step_error (<= 1 fC) | 28.5; 0.27 | 76.5; 0.38 | 24.6; 0.21 | met (first cut at tt: 332 ps; 9.0 fC) |
+| project: top_settle (<= 4 mV) | 0.001 | 0.067 | 0.003 | met (first cut at ss_cold: 84.3 mV) |
+| project: overload_recovery (<= 16 cycles, ss_cold) | - | 5 | - | met |
+| project: power_up_no_overload (<= 7), power_up_settled (<= 1 % FS), tt | 0; 0.00 | - | - | met |
+| project: sar_codes, sar_complete (0), sar_cmp_setup (>= 112 ps), ss_cold | - | 0, 0; 291 | - | met (tt outside CI, 2026-12-20: 0, 0; 185 ps) |
 
-Run times in that CI run (8 cores, 12 benches side by side): each 288-cycle loop_dc run 62-67
-minutes of wall time (about 45 minutes of one core), the 560-cycle loop_sine ran 83 minutes before it stopped at cycle 428, the whole
-`signoff run` took 82 minutes. The plan was 6 minutes for a 288-cycle run: doc/failures/loop-sim-speed.md
-says what it takes and why.
+Every long run of that CI verification finished (the 50 ps step bound, doc/failures/loop-timestep.md).
+Run times and the cost of a cycle (wall time with 8 runs side by side; `scripts/bench_times.py`):
+
+| bench | runs | wall time each | cost a cycle |
+|---|---|---|---|
+| loop_dc (288 cycles + power-down) | 9 | 26-29 minutes | 5.4-5.9 s |
+| loop_sine (560 cycles) | 1 | 54 minutes (started at 27) | 5.8 s |
+| overload (140 cycles), power_up (10 us ramp + 100 cycles) | 1 each | 14; 33 minutes | 5.8 s (overload) |
+| power (kit-cell logic, 112 cycles), pd (kit-cell logic, 3.2 us) | 1 each | 51; 37 minutes | 26.1; 17.5 s |
+| sarq (kit-cell logic, 70 conversions, ss_cold) | 1 | 28 minutes | 22.7 s |
+
+Before (the CI run of 2026-12-19, the first cut, no step bound, 12 runs side by side): each loop_dc
+run 62-67 minutes, about 13 s of wall time a cycle, and the whole `signoff run` 82 minutes with the
+longest runs stopped early; the shared tool notes measured 4.1-4.3 s of one core a cycle. Now: about
+1530 Newton iterations a cycle (reltol 2e-3, xtrtol 2; 18 % fewer than reltol 1e-3 with the same
+codes), and CI takes 81 minutes against the 60 asked for (signoff/pending, loop_run_time).
 
 ## Use
 
 Two commands do all on a fresh machine:
 
-    make sim     # the main job: the whole modulator on transistors at typical (loop_sine and loop_dc)
+    make sim     # the main job: the whole modulator on transistors at typical (loop_sine and loop_dc
+                 # at +0.5 FS side by side); figures printed, build/sim/spectrum_tt.png, dc_codes.png
     make test    # what CI runs (.ci/run): builds from source, pytest, signoff run, signoff/pending
 
 `make tables` regenerates the gm/ID and delay tables; `make logic` builds the two views of the SAR
-logic (Icarus for d_cosim, a yosys netlist of kit cells).
+logic (Icarus for d_cosim, a yosys netlist of kit cells). Runs outside CI: `make dc-sweep` (loop_dc
+at tt at 18 inputs, -0.85 to +0.85 FS; doc/dc_sweep.md and doc/img/dc_transfer.png; not run yet)
+and `make crossed` (each block's short bench at six crossed corners; doc/crossed_corners.md).
+`scripts/bench_times.py` prints each bench's wall time and its cost a cycle (CI prints it).
 
 **signoff is a required tool.** The project's sign-off is `signoff run signoff/ctdsm.toml`
 (installed on the machine; `signoff help`). Its last line is the verdict, and only
@@ -98,7 +121,7 @@ logic (Icarus for d_cosim, a yosys netlist of kit cells).
 | `benches/` | plain ngspice decks, one a bench |
 | `ctdsm/` | measurement code of the benches (code to volts, edges, windows, run lengths, FFT) |
 | `tests/` | pytest tests of the measurement code; `tests/logic/` the logic's Icarus bench |
-| `scripts/` | table generator, logic netlist writer, the sarq plan generator |
+| `scripts/` | table generator, logic netlist writer, the sarq plan generator, bench times, DC sweep, plots |
 | `tables/` | gm/ID and delay tables (generated by scripts/gmid_tables.py) |
 | `signoff/` | `ctdsm.toml` (cells, benches, faults), `ctdsm.limits.toml` (the locked limits), `pending` |
-| `doc/` | blocks and ports, headroom, review table, failure notes |
+| `doc/` | blocks and ports, headroom, the design review table (`design_review.rst`), crossed corners, results, datasheet, failure notes |

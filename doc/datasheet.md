@@ -1,7 +1,7 @@
 # ctdsm datasheet
 
 Second-order continuous-time delta-sigma modulator, hard macro for the IF path of an automotive
-FMCW radar, IHP SG13G2 (sg13_lv devices only). Status: **first cut, schematic only** — every block
+FMCW radar, IHP SG13G2 (sg13_lv devices only). Status: **schematic only** — every block
 is transistors, none is drawn; the layout core, the model and the logic's flow are not built yet
 (signoff/pending).
 
@@ -14,7 +14,8 @@ is transistors, none is drawn; the layout core, the model and the logic's flow a
   previous code on its bottom plates while all top-plate capacitance samples the input; no direct
   feedback DAC, no dynamic-range scaling
 - 4-bit resistor feedback DAC, units of four series rppd pieces (R_u 187.5 kOhm), retimed at the
-  CLK falling edge
+  CLK falling edge by one matched driver slice a bit, so that every unit switches with the same edge
+  at the same instant in both directions
 - asynchronous 4-bit SAR with a double-tail comparator and a ready detector; monotonic switching
 - power-down with the clock gated at the input; defined wake-up: loop released after cycle 20,
   VALID from cycle 37
@@ -26,7 +27,7 @@ is transistors, none is drawn; the layout core, the model and the logic's flow a
 | VDD | 1.08-1.32 V (one supply for analog and logic) |
 | temperature | -40 to 125 C |
 | VREF | 1.00 V from the bench, returned to VSS |
-| input | 0.8 Vpp differential full scale, common mode 0.30 V, 5 kOhm input resistors per side |
+| input | 0.8 Vpp differential full scale, common mode 0.30 V, 5 kOhm input resistors per side; bootstrapped top-plate switches draw about 1.6 uA a pin at 0.5 V |
 | CLK | 40 MHz, 50 % duty |
 | power-up | PD high while VDD rises (the logic's only reset is PD; see the port table in README) |
 
@@ -37,29 +38,38 @@ CLK falling edge and is read at the rising edge; it is 8 in power-down and throu
 
 ## Performance
 
-Schematic figures from the CI run of 2026-12-19 (commit 3da4f6b); the complete table with limits and
-states is README's, every run's value is in doc/results.md.
+Schematic figures from the CI verification of 2026-12-20 (`.ci/run` on a clean clone of commit
+88a7d08), unless a line says otherwise; the complete table with limits and states is README's, every
+run's value is in doc/results.md.
 
-| figure | value | conditions |
-|---|---|---|
-| SNDR, 1.25 MHz band, -3 dBFS | not measured yet | the tt run stopped at cycle 428 of 560 with 'timestep too small' (doc/failures/loop-timestep.md) |
-| DC tracking error | 0.23 % FS worst | seven of nine runs at -0.5, 0, +0.5 FS over tt, ss_cold, ff_hot (two runs stopped) |
-| wake-up | loop released at cycle 21, VALID at 37, no full-scale run longer than 2 cycles | same runs |
-| power-down current, VDD and VREF | 5.16 uA | ff_hot (1.32 V, 125 C), CLK running |
-| comparator offset sigma | 3.47 mV | 30 fixed-seed samples, tt, 1.08 V |
-| OTA phase margin in the filter | 101.9-107.6 deg (CM loops 82.9-85.1) | tt, ss_cold, ff_hot |
-| OTA unity-gain frequency of the loop | 98-137 MHz | tt, ss_cold, ff_hot |
-| SAR quantizer at ff_hot | 30 of 30 checked codes right, fourth decision 4.16 ns after the rising edge (8.33 ns to spare) | sarq with the synthesised logic on transistors; the tt and ss_cold runs stopped |
-| bias start-up | 0.061-0.085 us | from PD release, OTA loaded |
-| RDAC unit sigma | 0.037 % | 30 samples, tt |
-| power at tt | not measured yet | the run stopped (doc/failures/power-timestep.md); bias and OTA alone draw 0.47 mW (ota_loop, tt) |
+| figure | value | conditions | source |
+|---|---|---|---|
+| SNDR, 1.25 MHz band, -3 dBFS | 62.3 dB (spec 64: not met) | tt, 512 codes after VALID, tone at 234 kHz; 63.7 dB with reltol 1e-3 in a run outside CI | loop_sine, schematic; devices are noiseless in transient |
+| DC tracking error | 0.29 % FS worst | -0.5, 0, +0.5 FS at tt, ss_cold, ff_hot, mean of cycles 33-288 | loop_dc, schematic |
+| wake-up | loop released at cycle 21, VALID at 37, at most 2 full-scale cycles, settled within 0.26 % FS | same runs | loop_dc, schematic |
+| wake-up after a 10 us supply ramp (PD high) | no full-scale cycle, 0 % FS error in cycles 49-80 | tt | power_up, schematic |
+| overload recovery | 5 cycles after 32 cycles at 1.25 FS | ss_cold | overload, schematic |
+| power | 0.72 mW (VDD 0.65, VREF 0.07) | tt, 1.2 V, 27 C, running at -3 dBFS after VALID | power, schematic, logic as kit cells |
+| power-down current, VDD and VREF | 5.45 uA | ff_hot (1.32 V, 125 C), CLK running | pd, schematic |
+| comparator offset sigma | 3.47 mV | 30 fixed-seed samples, tt, 1.08 V | comp_offset, schematic |
+| OTA phase margin in the filter | 84.8-92.9 deg (CM loops 82.4-84.8) | tt, ss_cold, ff_hot | ota_loop, schematic |
+| OTA gain in the filter | 52.2 / 53.7 / 48.3 dB (row 50: ff_hot open) | tt / ss_cold / ff_hot | ota_loop, schematic |
+| SAR quantizer | 0 wrong of the checked codes, fourth decision 8.77 ns after the rising edge (3.71 ns to spare) | ss_cold | sarq, schematic, logic as kit cells |
+| RDAC switching | instants within 28.5 / 76.5 / 24.6 ps over groups, sides and directions; nonlinear step charge 0.27 / 0.38 / 0.21 fC (one LSB: 267 fC a cycle) | tt / ss_cold / ff_hot | rdac_step, schematic |
+| top-plate settling after the largest D[n-1] step | 0.067 mV worst | ss_cold, VIN at both ends of the range | top_settle, schematic |
+| bias start-up | 0.10-0.14 us | from PD release, OTA loaded | bias_start, schematic |
+| RDAC unit sigma | 0.037 % | 30 samples, tt | rdac_unit, schematic |
 
 ## Plots
 
-![codes of four finished loop_dc runs](img/dc_codes.png)
+![output spectrum at tt](img/spectrum_tt.png)
 
-Codes of four finished loop_dc runs of the CI run of 2026-12-19 (schematic; drawn by
-`python3 scripts/plot_loop.py build/signoff/ctdsm/spec tt_vin_fs_-0.5 tt_vin_fs_0.5
-ss_cold_vin_fs_0.0 ff_hot_vin_fs_0.5`): code 8 through the loop reset, one or two cycles of
-overload at the release (cycle 21), then the loop settles within a few cycles, well before VALID
-(cycle 37). The spectrum plot waits for a finished loop_sine run.
+Output spectrum of the 512 codes after VALID of `loop_sine` at tt in the CI verification of
+2026-12-20 (schematic; drawn by `scripts/plot_loop.py` from that run's folder): 62.3 dB in band.
+
+![codes of four loop_dc runs](img/dc_codes.png)
+
+Codes of four loop_dc runs of the same CI verification (schematic; `python3 scripts/plot_loop.py
+RUNROOT tt_vin_fs_-0.5 tt_vin_fs_0.5 ss_cold_vin_fs_0.0 ff_hot_vin_fs_0.5`): code 8 through the
+loop reset, one or two cycles of overload at the release (cycle 21), then the loop settles within a
+few cycles, well before VALID (cycle 37). The DC transfer curve waits for `make dc-sweep`.

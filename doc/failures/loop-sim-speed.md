@@ -57,3 +57,9 @@ and saves no iterations: with fewer points, each needs more Newton iterations. T
 little; the cost a cycle is set by the iterations (1500-1900 a cycle) and by the device count.
 A cycle costs 10-17 s of wall time with 8-11 runs side by side, against 4.1-4.3 s of one core
 measured before (the shared tool notes): runs side by side slow each other by about two.
+
+In the CI verification of 2026-12-20 (`.ci/run` on a clean clone of commit 88a7d08, `signoff run -j
+8`, reltol 2e-3 with xtrtol 2 in the loop decks): every long run finished; a loop_dc run took 26-29
+minutes (about 1530 iterations and 5.4-5.9 s of wall time a cycle, 8 runs side by side), loop_sine
+54 minutes from its start at minute 27, and the whole of CI 81 minutes, against the 60 asked for.
+loop_sine's SNDR with these settings, 62.3 dB, lies 1.4 dB from the 63.7 dB of reltol 1e-3.

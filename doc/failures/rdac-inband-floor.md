@@ -43,4 +43,10 @@ fit to the codes):
 | the same | ss_cold | 76.7 | 0.38 |
 | the same | ff_hot | 24.7 | 0.21 |
 
-The loop's figure with the kept RDAC is in README's results (`sndr_transistors_tt`).
+With the kept RDAC (and the bootstrapped top-plate switch and the mended OTA of the same working
+tree), `loop_sine` at tt, run whole outside CI with the deck's reltol 1e-3 (`signoff sim`,
+2026-12-20, schematic): **63.7 dB** against 64, from 55.3; in the CI verification of the same day
+(reltol 2e-3, xtrtol 2) 62.3 dB. The in-band floor fell from about -67 to
+-73...-82 dBc a bin; H2 -73.4, H3 -74.7 and H5 -70.1 dBc now take 2.5 dB (66.2 dB without them).
+The row stays open in signoff/pending; the harmonics are the next thing to find. Their source is
+not localized: no block was swapped for an ideal one on this working tree.
