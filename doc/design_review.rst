@@ -19,9 +19,9 @@ than planned, or is at risk at a corner not yet run), *unguarded* (no bench reac
 
 Figures quoted below are from the review named in each row (schematic). Rows still open, with their
 reasons and best figures, are in ``signoff/pending``; the figures of the last CI run are in the
-README's results table and ``doc/results.md``. Where a guard names a bench or row that is not in
-``signoff/ctdsm.toml`` yet, that bench is being built, and the row stands in ``signoff/pending``
-until it runs.
+README's results table and ``doc/results.md``. Every guard named below that is a row stands in
+``signoff/ctdsm.toml`` and ran in the CI verification of 2026-12-20, but for the model's
+(``sndr_model``, not built) and ``make dc-sweep`` (run in part outside CI).
 
 .. list-table::
    :header-rows: 1
@@ -102,8 +102,8 @@ until it runs.
        (``doc/failures/loop-timestep.md``); the benches' supply network damped at its one place,
        ``benches/include/supply_net.spice`` (``doc/failures/power-timestep.md``).
      - The 50 ps step bound in every long deck; every CI run finishes; ``make dc-sweep`` (``loop_dc``
-       at tt at 18 inputs, -0.85 to +0.85 FS, to be recorded in ``doc/dc_sweep.md``; built, not run
-       yet: ``signoff/pending`` row ``dc_sweep_run``).
+       at tt at 18 inputs, -0.85 to +0.85 FS, recorded in ``doc/dc_sweep.md``: 8 of 18 finished so far,
+       ``signoff/pending`` row ``dc_sweep_run``).
    * - T2 the SNDR on transistors misses: a flat, unshaped floor in band
      - ``loop_sine`` at tt with the 50 ps bound: 55.3 dB against 64; a flat in-band floor near -67
        dBc a bin from the RDAC's dynamic error: the switch gates cross 266-367 ps after the gated

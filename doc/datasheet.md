@@ -72,4 +72,11 @@ Output spectrum of the 512 codes after VALID of `loop_sine` at tt in the CI veri
 Codes of four loop_dc runs of the same CI verification (schematic; `python3 scripts/plot_loop.py
 RUNROOT tt_vin_fs_-0.5 tt_vin_fs_0.5 ss_cold_vin_fs_0.0 ff_hot_vin_fs_0.5`): code 8 through the
 loop reset, one or two cycles of overload at the release (cycle 21), then the loop settles within a
-few cycles, well before VALID (cycle 37). The DC transfer curve waits for `make dc-sweep`.
+few cycles, well before VALID (cycle 37).
+
+![DC error against the input](img/dc_transfer.png)
+
+DC error against the input, `make dc-sweep` of 2026-12-20 (commit 617f087, loop_dc at tt,
+schematic; `scripts/plot_dc_transfer.py`): 8 of the 18 inputs finished, -0.85 to -0.15 FS, the
+error growing with the input to 0.47 % FS (a gain error near 0.55 %); the other 10 were not run to
+their end (doc/dc_sweep.md).
