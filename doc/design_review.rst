@@ -102,7 +102,7 @@ README's results table and ``doc/results.md``. Every guard named below that is a
        (``doc/failures/loop-timestep.md``); the benches' supply network damped at its one place,
        ``benches/include/supply_net.spice`` (``doc/failures/power-timestep.md``).
      - The 50 ps step bound in every long deck; every CI run finishes; ``make dc-sweep`` (``loop_dc``
-       at tt at 18 inputs, -0.85 to +0.85 FS, recorded in ``doc/dc_sweep.md``: 8 of 18 finished so far,
+       at tt at 18 inputs, -0.85 to +0.85 FS, recorded in ``doc/dc_sweep.md``: 16 of 18 finished so far,
        ``signoff/pending`` row ``dc_sweep_run``).
    * - T2 the SNDR on transistors misses: a flat, unshaped floor in band
      - ``loop_sine`` at tt with the 50 ps bound: 55.3 dB against 64; a flat in-band floor near -67

@@ -77,6 +77,6 @@ few cycles, well before VALID (cycle 37).
 ![DC error against the input](img/dc_transfer.png)
 
 DC error against the input, `make dc-sweep` of 2026-12-20 (commit 617f087, loop_dc at tt,
-schematic; `scripts/plot_dc_transfer.py`): 8 of the 18 inputs finished, -0.85 to -0.15 FS, the
-error growing with the input to 0.47 % FS (a gain error near 0.55 %); the other 10 were not run to
-their end (doc/dc_sweep.md).
+schematic; `scripts/plot_dc_transfer.py`): 16 of the 18 inputs finished, -0.85 to +0.65 FS, the
+error growing with |input| to 0.47 % FS (a gain error near 0.55 %); +0.75 and +0.85 FS were not run
+to their end (doc/dc_sweep.md).

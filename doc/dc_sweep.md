@@ -7,7 +7,7 @@ each input. err_pct is |mean of cycles 33-288 - input| in % FS, fs_run the longe
 full-scale codes in cycles 33-288 (limits 1 % FS and 7 cycles, dc_tracking and dc_no_fs_run).
 A run that did not finish gives no figure: its row says how it ended.
 
-8 of 18 runs finished. The transfer plot is doc/img/dc_transfer.png.
+16 of 18 runs finished. The transfer plot is doc/img/dc_transfer.png.
 
 | input (FS) | err_pct (% FS) | fs_run (cycles) | run |
 |---|---|---|---|
@@ -19,13 +19,13 @@ A run that did not finish gives no figure: its row says how it ended.
 | -0.35 | 0.208 | 0 | finished |
 | -0.25 | 0.130 | 0 | finished |
 | -0.15 | 0.104 | 0 | finished |
-| -0.05 | - | - | failed: no figures and no error in the log (ended early or still running) |
-| 0.05 | - | - | failed: no figures and no error in the log (ended early or still running) |
-| 0.15 | - | - | failed: no figures and no error in the log (ended early or still running) |
-| 0.25 | - | - | failed: no figures and no error in the log (ended early or still running) |
-| 0.35 | - | - | failed: no figures and no error in the log (ended early or still running) |
-| 0.45 | - | - | failed: no figures and no error in the log (ended early or still running) |
-| 0.55 | - | - | failed: no figures and no error in the log (ended early or still running) |
-| 0.65 | - | - | failed: no figures and no error in the log (ended early or still running) |
-| 0.75 | - | - | missing: no loop_dc run folder under build/dc_sweep/0.75 |
-| 0.85 | - | - | missing: no loop_dc run folder under build/dc_sweep/0.85 |
+| -0.05 | 0.026 | 0 | finished |
+| 0.05 | 0.052 | 0 | finished |
+| 0.15 | 0.078 | 0 | finished |
+| 0.25 | 0.130 | 0 | finished |
+| 0.35 | 0.208 | 0 | finished |
+| 0.45 | 0.260 | 0 | finished |
+| 0.55 | 0.286 | 0 | finished |
+| 0.65 | 0.365 | 0 | finished |
+| 0.75 | - | - | failed: no figures and no error in the log (ended early or still running) |
+| 0.85 | - | - | failed: no figures and no error in the log (ended early or still running) |
