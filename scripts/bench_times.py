@@ -5,7 +5,8 @@ Each run folder holds the deck signoff wrote (run.sp, or nothing for a command b
 that ngspice or the command wrote last (run.log); the time between the two files' modification
 times is the run's wall time. Where the deck runs a transient of the clocked circuit and prints
 ngspice's `rusage trantime` ("Transient analysis time = S"), the cost of a cycle is S divided by
-the cycles simulated (the tran stop time over the 25 ns period): seconds of one core a cycle.
+the cycles simulated (the tran stop time over the 25 ns period): seconds of wall time a cycle
+(ngspice times the analysis by the clock, so runs side by side each count their waits).
 Usage: python3 scripts/bench_times.py [build/signoff/ctdsm]
 """
 import re
@@ -34,7 +35,7 @@ def tran_stop(deck_text):
 
 
 def analysis_seconds(log_text):
-    """ngspice's transient analysis time (seconds of one core); None if the log has none."""
+    """ngspice's transient analysis time (seconds of wall time); None if the log has none."""
     found = ANALYSIS.findall(log_text)
     if len(found) > 1:
         raise TimesError("more than one transient analysis time")
