@@ -1,7 +1,8 @@
 comp_offset: comparator input-referred offset in its CDAC load, slow differential input ramp
 * The comparator in the CDAC's top-plate load: each input is a floating top plate, as in the loop.
-* A top-plate switch like the cdac's (NMOS W 4 um, ng 2, gate from TRK through a kit buf_2) tracks
-* VINP/VINN while TRK is high and opens at TRK's fall; each input then holds its charge on a cap_cmim
+* The cdac's bootstrapped top-plate switches (cdac_topsw, design/cdac.spice), driven from TRK through
+* the cdac's own kit cells (TRKT, TRKB, and RS = not (TRK or T1)), track VINP/VINN while TRK is high
+* and open at TRK's fall; each input then holds its charge on a cap_cmim
 * of C_top less the comparator's own input: 371.25 - 11.5 = 359.75 fF (15.435 um square: 1.5 fF/um2
 * x 15.435^2 + 0.04 fF/um x 4 x 15.435 = 359.8 fF), plus the cdac's estimated 10 fF of wiring.
 * So the kickback and the switch's charge injection act on a floating node as they do in the loop;
@@ -15,6 +16,8 @@ comp_offset: comparator input-referred offset in its CDAC load, slow differentia
 * last cycle that decides 0 and the first that decides 1. Printed only if the decisions change
 * exactly once, from 0 to 1, within the ramp.
 
+* the cdac_topsw subcircuit (not a library cell of its own) comes from the cdac's file
+.include ../design/cdac.spice
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
@@ -31,10 +34,14 @@ VCKS cks 0 pulse(0 {vdd} 10n 50p 50p 1.95n 20n)
 XBTRK trk trks vdd vss sg13g2_buf_2
 XBCK ck cks vdd vss sg13g2_buf_2
 
-* top-plate sampling switches and top-plate load (as in the cdac)
+* top-plate sampling switches and top-plate load: the cdac's switch pair and its control cells
 XBTT trkt trk vdd vss sg13g2_buf_2
-XTSP topp trkt vinp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XTSN topn trkt vinn vss sg13_lv_nmos w=4u l=0.13u ng=2
+XITB trkb trk vdd vss sg13g2_inv_1
+XBT1 t1 trk vdd vss sg13g2_buf_1
+XNRS rs0 trk t1 vdd vss sg13g2_nor2_2
+XBRS rs rs0 vdd vss sg13g2_buf_8
+XTOPP vdd vss vinp topp trkt trkb rs cdac_topsw
+XTOPN vdd vss vinn topn trkt trkb rs cdac_topsw
 XCTP topp vss cap_cmim w=15.435u l=15.435u
 XCTN topn vss cap_cmim w=15.435u l=15.435u
 * estimated wire load of the top-plate nets (as the cdac's Cw)

@@ -1,16 +1,19 @@
 pd: power-down current with the clock running, input at common mode
 * The whole modulator on transistors with the SAR logic as the yosys netlist of kit cells. It runs
-* from t = 0 (PD low), enters power-down at 1.0 us while CLK keeps running at 40 MHz
-* (design-review R4), and the current of VDD and VREF together is averaged over 2.0-3.2 us
-* (1.2 us, 48 clock periods, after 1 us to settle).
+* from t = 0 (PD low; the loop leaves reset at 0.6 us, cycle 21), enters power-down at 0.8 us while
+* CLK keeps running at 40 MHz (design-review R4), and the current of VDD and VREF together is averaged
+* over 1.2-2.2 us (1.0 us, 40 clock periods, R4's least, after 0.4 us to settle). Settling: a record
+* of this deck at ff_hot with power-down at 1.0 us (2026-12-20, schematic) had its 0.2 us means of
+* the current within 0.25 % of the final one from 0.2 us after the entry on (5.243 uA over 1.2-1.4
+* us, 5.231 uA over 3.0-3.2 us).
 * Figures: i_ua (VDD and VREF together), i_vdd_ua, i_vref_ua.
 .include ../design/ctdsm.spice
 .include ../build/logic/sar_ctrl_cells.spice
 .include include/supply.spice
-* clock: 40 MHz, 50 ps edges, 50 Ohm source; PD low from the start, high from 1.0 us
+* clock: 40 MHz, 50 ps edges, 50 Ohm source; PD low from the start, high from 0.8 us
 VCK ckg 0 pulse(0 {vdd} 100n 50p 50p 12.45n 25n)
 RCK ckg clk 50
-VPD pdg 0 pwl(0 0 1.0u 0 1.00005u {vdd})
+VPD pdg 0 pwl(0 0 0.8u 0 0.80005u {vdd})
 RPD pdg pd 50
 VIP vipg 0 0.30
 VIN ving 0 0.30
@@ -37,10 +40,10 @@ CVAL valid 0 10f
 .option reltol=1e-3 abstol=1e-10 vntol=1e-5
 .control
 save i(VSUP) i(VREFS)
-tran 0.5n 3.2u 0 50p
+tran 0.5n 2.2u 0 50p
 rusage trantime traniter tranpoints
-meas tran ivdd avg i(VSUP) from=2.0u to=3.2u
-meas tran iref avg i(VREFS) from=2.0u to=3.2u
+meas tran ivdd avg i(VSUP) from=1.2u to=2.2u
+meas tran iref avg i(VREFS) from=1.2u to=2.2u
 let iv = -ivdd*1e6
 let ir = -iref*1e6
 let i = iv + ir

@@ -120,8 +120,7 @@ def main(argv):
             figures = dc_figures(t, cols, vdd, vin_fs) if argv[1] == "dc" else sine_figures(t, cols, vdd, tone_bin)
     except (m.MeasureError, OSError, ValueError) as err:
         sys.exit(f"loop_figures: {err}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    m.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -170,3 +170,15 @@ def read_columns(path, names):
     if not np.allclose(data[:, 0::2], t[:, None], rtol=0, atol=1e-15):
         raise MeasureError(f"{path}: time columns disagree")
     return t, {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
+
+
+def figure_lines(figures):
+    """The lines `name = value` that signoff reads, one a figure: floats to 6 significant digits."""
+    return [f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
+            for name, value in figures.items()]
+
+
+def print_figures(figures):
+    """Print figure_lines(figures), one a line."""
+    for line in figure_lines(figures):
+        print(line)

@@ -133,8 +133,7 @@ def main(argv):
         result = figures(t, cols, cond)
     except (m.MeasureError, OSError, ValueError) as err:
         sys.exit(f"overload: {err}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    m.print_figures(result)
 
 
 if __name__ == "__main__":

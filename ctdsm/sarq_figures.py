@@ -168,8 +168,7 @@ def main():
         out = figures(t, cols, vdd, plan, warmup)
     except (m.MeasureError, OSError, ValueError, IndexError, StopIteration) as err:
         sys.exit(f"sarq_figures: {err}")
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    m.print_figures(out)
     # the setup margin only over complete conversions; any failure leaves it unprinted and fails
     try:
         if out["incomplete"]:

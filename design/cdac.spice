@@ -67,37 +67,8 @@ XDB2 BPD2 BPD1 VDD VSS sg13g2_buf_1
 XBBP BPD BPD2 VDD VSS sg13g2_buf_2
 
 * ======================== p side (TOPP) ========================
-* top-plate switch, bootstrapped (design-review F1): the main NMOS XTSP (W 4 um, as before) has its
-* gate GP at VIN + k VDD while TRK is high, k = Cb / (Cb + C_G + C_BT) = 0.71 (schematic, tt), so its
-* resistance no longer rises toward the top of the input range (with the gate at VDD it was 0.70 kOhm
-* at VIN 0.30 V and 11.2 kOhm at 0.50 V at ss_cold; the top plate kept 84 mV of the largest D[n-1]
-* step at VIN 0.50 V, benches/top_settle.sp, doc/failures/cdac-top-switch.md).
-*   hold (TRK low): XMBP holds Cb's bottom BBP at VSS (gate RS: from after the top plates have
-*     opened until track starts); XMCP charges Cb's top BTP to VDD (gate GP = 0); XMDP + XMEP
-*     hold GP at VSS (XMDP, gate at VDD, splits the up to VIN + VDD across the pair); XMPP holds
-*     PP at VDD, so XMGP is off.
-*   track: XMKP pulls PP to BBP; XMGP puts BTP on GP; XMIP (gate GP) puts BBP on VIN.
-* No gate-source or gate-drain voltage exceeds VDD. XMCP and XMGP have their bulk (one n-well, a
-* few fF more on BTP in layout) on BTP, the highest node in track. Nine MOSFETs and Cb a side.
-* While TRKB has risen and TRKT not yet fallen (one inverter delay) XMGP still feeds BTP into the
-* discharge, and Cb draws a short dip from VIN through XMIP (common to both sides; see the note).
-* Each track Cb takes Cb x VIN from the input pin: about 1.6 uA at 0.5 V, 40 MHz (a 310 kOhm load).
-* Junction (drain on TOPP, kit formula) about 1.4 fF + overlap 1.2 fF, in the C_top sum above.
-XTSP TOPP GP VINP VSS sg13_lv_nmos w=4u l=0.13u ng=2
-* Cb 80 fF (cap_cmim 7.25 um square: 1.5 fF/um2 x 7.25^2 + 0.16 x 7.25 = 80 fF), its bottom plate
-* (the larger parasitic) on BBP, which is driven; GP carries the gates of XTSP, XMIP and XMCP
-* and three drains
-XCBP BTP BBP cap_cmim w=7.25u l=7.25u
-XMCP BTP GP VDD BTP sg13_lv_pmos w=1u l=0.13u
-XMBP BBP RS VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMIP BBP GP VINP VSS sg13_lv_nmos w=1u l=0.13u
-* XMGP 0.5 um: GP (about 20 fF) charges in well under 1 ns; a wider one feeds more of BTP into
-* the discharge at TRK's fall
-XMGP GP PP BTP BTP sg13_lv_pmos w=0.5u l=0.13u
-XMPP PP TRKT VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMKP PP TRKT BBP VSS sg13_lv_nmos w=0.5u l=0.13u
-XMDP GP VDD GDP VSS sg13_lv_nmos w=1u l=0.13u
-XMEP GDP TRKB VSS VSS sg13_lv_nmos w=1u l=0.13u
+* top-plate switch, bootstrapped (cdac_topsw below)
+XTOPP VDD VSS VINP TOPP TRKT TRKB RS cdac_topsw
 * estimated wire load of the top-plate net: about 100 um of metal over the array and to the
 * comparator, about 0.1 fF/um
 CwTOPP TOPP VSS 10f
@@ -186,37 +157,8 @@ XENP0 EP0 GEP0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XEFP TOPP VSS cap_cmim w=7.508u l=7.508u
 
 * ======================== n side (TOPN) ========================
-* top-plate switch, bootstrapped (design-review F1): the main NMOS XTSN (W 4 um, as before) has its
-* gate GN at VIN + k VDD while TRK is high, k = Cb / (Cb + C_G + C_BT) = 0.71 (schematic, tt), so its
-* resistance no longer rises toward the top of the input range (with the gate at VDD it was 0.70 kOhm
-* at VIN 0.30 V and 11.2 kOhm at 0.50 V at ss_cold; the top plate kept 84 mV of the largest D[n-1]
-* step at VIN 0.50 V, benches/top_settle.sp, doc/failures/cdac-top-switch.md).
-*   hold (TRK low): XMBN holds Cb's bottom BBN at VSS (gate RS: from after the top plates have
-*     opened until track starts); XMCN charges Cb's top BTN to VDD (gate GN = 0); XMDN + XMEN
-*     hold GN at VSS (XMDN, gate at VDD, splits the up to VIN + VDD across the pair); XMPN holds
-*     PN at VDD, so XMGN is off.
-*   track: XMKN pulls PN to BBN; XMGN puts BTN on GN; XMIN (gate GN) puts BBN on VIN.
-* No gate-source or gate-drain voltage exceeds VDD. XMCN and XMGN have their bulk (one n-well, a
-* few fF more on BTN in layout) on BTN, the highest node in track. Nine MOSFETs and Cb a side.
-* While TRKB has risen and TRKT not yet fallen (one inverter delay) XMGN still feeds BTN into the
-* discharge, and Cb draws a short dip from VIN through XMIN (common to both sides; see the note).
-* Each track Cb takes Cb x VIN from the input pin: about 1.6 uA at 0.5 V, 40 MHz (a 310 kOhm load).
-* Junction (drain on TOPN, kit formula) about 1.4 fF + overlap 1.2 fF, in the C_top sum above.
-XTSN TOPN GN VINN VSS sg13_lv_nmos w=4u l=0.13u ng=2
-* Cb 80 fF (cap_cmim 7.25 um square: 1.5 fF/um2 x 7.25^2 + 0.16 x 7.25 = 80 fF), its bottom plate
-* (the larger parasitic) on BBN, which is driven; GN carries the gates of XTSN, XMIN and XMCN
-* and three drains
-XCBN BTN BBN cap_cmim w=7.25u l=7.25u
-XMCN BTN GN VDD BTN sg13_lv_pmos w=1u l=0.13u
-XMBN BBN RS VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMIN BBN GN VINN VSS sg13_lv_nmos w=1u l=0.13u
-* XMGN 0.5 um: GN (about 20 fF) charges in well under 1 ns; a wider one feeds more of BTN into
-* the discharge at TRK's fall
-XMGN GN PN BTN BTN sg13_lv_pmos w=0.5u l=0.13u
-XMPN PN TRKT VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMKN PN TRKT BBN VSS sg13_lv_nmos w=0.5u l=0.13u
-XMDN GN VDD GDN VSS sg13_lv_nmos w=1u l=0.13u
-XMEN GDN TRKB VSS VSS sg13_lv_nmos w=1u l=0.13u
+* top-plate switch, bootstrapped (cdac_topsw below)
+XTOPN VDD VSS VINN TOPN TRKT TRKB RS cdac_topsw
 * estimated wire load of the top-plate net: about 100 um of metal over the array and to the
 * comparator, about 0.1 fF/um
 CwTOPN TOPN VSS 10f
@@ -304,3 +246,38 @@ XENN0 EN0 GEN0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 *   = 371.25 - 187.5 - 73.5 - 11.5 - 3 - 10 = 85.75 fF (cap_cmim 7.508 um square)
 XEFN TOPN VSS cap_cmim w=7.508u l=7.508u
 .ends cdac
+
+* cdac_topsw: one side's bootstrapped top-plate switch (design-review F1); cdac has two, and
+* benches/comp_offset.sp puts the comparator behind the same pair. The main NMOS XTS (W 4 um) has
+* its gate G at VIN + k VDD while TRK is high, k = Cb / (Cb + C_G + C_BT) = 0.71 (schematic, tt), so
+* its resistance no longer rises toward the top of the input range (with the gate at VDD it was
+* 0.70 kOhm at VIN 0.30 V and 11.2 kOhm at 0.50 V at ss_cold; the top plate kept 84 mV of the
+* largest D[n-1] step at VIN 0.50 V, benches/top_settle.sp, doc/failures/cdac-top-switch.md).
+*   hold (TRK low): XMB holds Cb's bottom BB at VSS (gate RS: from after the top plates have
+*     opened until track starts); XMC charges Cb's top BT to VDD (gate G = 0); XMD + XME
+*     hold G at VSS (XMD, gate at VDD, splits the up to VIN + VDD across the pair); XMP holds
+*     P at VDD, so XMG is off.
+*   track: XMK pulls P to BB; XMG puts BT on G; XMI (gate G) puts BB on VIN.
+* No gate-source or gate-drain voltage exceeds VDD. XMC and XMG have their bulk (one n-well, a
+* few fF more on BT in layout) on BT, the highest node in track. Nine MOSFETs and Cb a side.
+* While TRKB has risen and TRKT not yet fallen (one inverter delay) XMG still feeds BT into the
+* discharge, and Cb draws a short dip from VIN through XMI (common to both sides).
+* Each track Cb takes Cb x VIN from the input pin: about 1.6 uA at 0.5 V, 40 MHz (a 310 kOhm load).
+* Junction (drain on TOP, kit formula) about 1.4 fF + overlap 1.2 fF, in the C_top sum of cdac.
+.subckt cdac_topsw VDD VSS VIN TOP TRKT TRKB RS
+XTS TOP G VIN VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* Cb 80 fF (cap_cmim 7.25 um square: 1.5 fF/um2 x 7.25^2 + 0.16 x 7.25 = 80 fF), its bottom plate
+* (the larger parasitic) on BB, which is driven; G carries the gates of XTS, XMI and XMC and
+* three drains
+XCB BT BB cap_cmim w=7.25u l=7.25u
+XMC BT G VDD BT sg13_lv_pmos w=1u l=0.13u
+XMB BB RS VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMI BB G VIN VSS sg13_lv_nmos w=1u l=0.13u
+* XMG 0.5 um: G (about 20 fF) charges in well under 1 ns; a wider one feeds more of BT into
+* the discharge at TRK's fall
+XMG G P BT BT sg13_lv_pmos w=0.5u l=0.13u
+XMP P TRKT VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMK P TRKT BB VSS sg13_lv_nmos w=0.5u l=0.13u
+XMD G VDD GD VSS sg13_lv_nmos w=1u l=0.13u
+XME GD TRKB VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends cdac_topsw

@@ -45,13 +45,18 @@
 * benches/rdac_step.sp measures the switching instants of every group and side and the error
 * charge of code steps.
 
-.subckt rdac_res A B VSS
-* one unit resistor R_u: four series rppd pieces (W 1.3 um, 234.5 um each), so that the pieces'
-* inner nodes carry the area and perimeter capacitance along the unit
-XR1 A  r1 VSS rppd w=1.3u l=234.5u b=0
-XR2 r1 r2 VSS rppd w=1.3u l=234.5u b=0
-XR3 r2 r3 VSS rppd w=1.3u l=234.5u b=0
-XR4 r3 B  VSS rppd w=1.3u l=234.5u b=0
+.subckt rdac_res A B VSS n=1
+* n unit resistors R_u in parallel, each four series rppd pieces (W 1.3 um, 234.5 um each), so that
+* the pieces' inner nodes carry the area and perimeter capacitance along the unit. A group's 2^i
+* units are one instance with n = 2^i: the kit's multiplicity m divides each piece's resistance and
+* multiplies its capacitance by n, the same circuit as n units side by side (their inner nodes sit
+* at the same voltages), with 3 inner nodes in place of 3 n. loop_sine at tt gave the same code in
+* every one of its 560 cycles both ways, 4 % faster (2026-12-20). A Monte Carlo of the loop would
+* draw one mismatch for the group, not one a unit: benches/rdac_unit.sp draws the unit's.
+XR1 A  r1 VSS rppd w=1.3u l=234.5u b=0 m={n}
+XR2 r1 r2 VSS rppd w=1.3u l=234.5u b=0 m={n}
+XR3 r2 r3 VSS rppd w=1.3u l=234.5u b=0 m={n}
+XR4 r3 B  VSS rppd w=1.3u l=234.5u b=0 m={n}
 .ends rdac_res
 
 .subckt rdac_unit OUT GP GN VDD VSS VREF
@@ -117,21 +122,11 @@ XMND VSSD PDB VSS VSS sg13_lv_nmos w=320u l=0.13u ng=32
 * p side, bit 3: 8 units on one switch pair 8 x the unit switch
 XMPp3 Sp3 GP3 VREFD VDD sg13_lv_pmos w=16u l=0.13u
 XMNp3 Sp3 GP3 VSSD VSS sg13_lv_nmos w=8u l=0.13u
-XUp3_0 Sp3 OP VSS rdac_res
-XUp3_1 Sp3 OP VSS rdac_res
-XUp3_2 Sp3 OP VSS rdac_res
-XUp3_3 Sp3 OP VSS rdac_res
-XUp3_4 Sp3 OP VSS rdac_res
-XUp3_5 Sp3 OP VSS rdac_res
-XUp3_6 Sp3 OP VSS rdac_res
-XUp3_7 Sp3 OP VSS rdac_res
+XUp3 Sp3 OP VSS rdac_res n=8
 * p side, bit 2: 4 units on one switch pair 4 x the unit switch
 XMPp2 Sp2 GP2 VREFD VDD sg13_lv_pmos w=8u l=0.13u
 XMNp2 Sp2 GP2 VSSD VSS sg13_lv_nmos w=4u l=0.13u
-XUp2_0 Sp2 OP VSS rdac_res
-XUp2_1 Sp2 OP VSS rdac_res
-XUp2_2 Sp2 OP VSS rdac_res
-XUp2_3 Sp2 OP VSS rdac_res
+XUp2 Sp2 OP VSS rdac_res n=4
 * dummy: 4 unit switches and 4 units' end capacitance (80 fF, cap_cmim 7.250 um square), so
 * that the driver sees eight unit switches like every other bit's
 XMDp2 SpD2 GP2 VREFD VDD sg13_lv_pmos w=8u l=0.13u
@@ -140,8 +135,7 @@ XCDp2 SpD2 VSS cap_cmim w=7.250u l=7.250u
 * p side, bit 1: 2 units on one switch pair 2 x the unit switch
 XMPp1 Sp1 GP1 VREFD VDD sg13_lv_pmos w=4u l=0.13u
 XMNp1 Sp1 GP1 VSSD VSS sg13_lv_nmos w=2u l=0.13u
-XUp1_0 Sp1 OP VSS rdac_res
-XUp1_1 Sp1 OP VSS rdac_res
+XUp1 Sp1 OP VSS rdac_res n=2
 * dummy: 6 unit switches and 6 units' end capacitance (120 fF, cap_cmim 8.891 um square), so
 * that the driver sees eight unit switches like every other bit's
 XMDp1 SpD1 GP1 VREFD VDD sg13_lv_pmos w=12u l=0.13u
@@ -150,7 +144,7 @@ XCDp1 SpD1 VSS cap_cmim w=8.891u l=8.891u
 * p side, bit 0: 1 unit on one switch pair 1 x the unit switch
 XMPp0 Sp0 GP0 VREFD VDD sg13_lv_pmos w=2u l=0.13u
 XMNp0 Sp0 GP0 VSSD VSS sg13_lv_nmos w=1u l=0.13u
-XUp0_0 Sp0 OP VSS rdac_res
+XUp0 Sp0 OP VSS rdac_res n=1
 * dummy: 7 unit switches and 7 units' end capacitance (140 fF, cap_cmim 9.608 um square), so
 * that the driver sees eight unit switches like every other bit's
 XMDp0 SpD0 GP0 VREFD VDD sg13_lv_pmos w=14u l=0.13u
@@ -159,21 +153,11 @@ XCDp0 SpD0 VSS cap_cmim w=9.608u l=9.608u
 * n side, bit 3: 8 units on one switch pair 8 x the unit switch
 XMPn3 Sn3 GN3 VREFD VDD sg13_lv_pmos w=16u l=0.13u
 XMNn3 Sn3 GN3 VSSD VSS sg13_lv_nmos w=8u l=0.13u
-XUn3_0 Sn3 ON VSS rdac_res
-XUn3_1 Sn3 ON VSS rdac_res
-XUn3_2 Sn3 ON VSS rdac_res
-XUn3_3 Sn3 ON VSS rdac_res
-XUn3_4 Sn3 ON VSS rdac_res
-XUn3_5 Sn3 ON VSS rdac_res
-XUn3_6 Sn3 ON VSS rdac_res
-XUn3_7 Sn3 ON VSS rdac_res
+XUn3 Sn3 ON VSS rdac_res n=8
 * n side, bit 2: 4 units on one switch pair 4 x the unit switch
 XMPn2 Sn2 GN2 VREFD VDD sg13_lv_pmos w=8u l=0.13u
 XMNn2 Sn2 GN2 VSSD VSS sg13_lv_nmos w=4u l=0.13u
-XUn2_0 Sn2 ON VSS rdac_res
-XUn2_1 Sn2 ON VSS rdac_res
-XUn2_2 Sn2 ON VSS rdac_res
-XUn2_3 Sn2 ON VSS rdac_res
+XUn2 Sn2 ON VSS rdac_res n=4
 * dummy: 4 unit switches and 4 units' end capacitance (80 fF, cap_cmim 7.250 um square), so
 * that the driver sees eight unit switches like every other bit's
 XMDn2 SnD2 GN2 VREFD VDD sg13_lv_pmos w=8u l=0.13u
@@ -182,8 +166,7 @@ XCDn2 SnD2 VSS cap_cmim w=7.250u l=7.250u
 * n side, bit 1: 2 units on one switch pair 2 x the unit switch
 XMPn1 Sn1 GN1 VREFD VDD sg13_lv_pmos w=4u l=0.13u
 XMNn1 Sn1 GN1 VSSD VSS sg13_lv_nmos w=2u l=0.13u
-XUn1_0 Sn1 ON VSS rdac_res
-XUn1_1 Sn1 ON VSS rdac_res
+XUn1 Sn1 ON VSS rdac_res n=2
 * dummy: 6 unit switches and 6 units' end capacitance (120 fF, cap_cmim 8.891 um square), so
 * that the driver sees eight unit switches like every other bit's
 XMDn1 SnD1 GN1 VREFD VDD sg13_lv_pmos w=12u l=0.13u
@@ -192,7 +175,7 @@ XCDn1 SnD1 VSS cap_cmim w=8.891u l=8.891u
 * n side, bit 0: 1 unit on one switch pair 1 x the unit switch
 XMPn0 Sn0 GN0 VREFD VDD sg13_lv_pmos w=2u l=0.13u
 XMNn0 Sn0 GN0 VSSD VSS sg13_lv_nmos w=1u l=0.13u
-XUn0_0 Sn0 ON VSS rdac_res
+XUn0 Sn0 ON VSS rdac_res n=1
 * dummy: 7 unit switches and 7 units' end capacitance (140 fF, cap_cmim 9.608 um square), so
 * that the driver sees eight unit switches like every other bit's
 XMDn0 SnD0 GN0 VREFD VDD sg13_lv_pmos w=14u l=0.13u

@@ -12,6 +12,9 @@ One row block per finding of the project's reviews, with the failing case, its s
   runs of the filter, and the loop transients at tt in pieces of 0.3-1.12 us.
 * **S1-S3**: the second review of the plan, read from the plan and the specification (nothing
   simulated).
+* **L1**: found after the reviews, in the loop's diagnostic runs of 2026-12-20 (schematic, tt):
+  copies of ``loop_sine`` with one block made ideal, and a ``loop_dc`` copy with the cdac's bottom
+  plates saved.
 
 Severity: *fails a row* (a row of the specification or of the project would fail), *no figure* (a
 row gives no value, so nothing can be signed off), *loses margin* (a row passes with less margin
@@ -169,3 +172,15 @@ README's results table and ``doc/results.md``. Every guard named below that is a
        until VDD is within 1.08-1.32 V. The ramp with PD high is simulated.
      - Bench ``power_up``: VDD ramps from 0 over 10 us with PD high, PD released once VDD is within
        range, the loop run 100 cycles; rows ``power_up_no_overload`` and ``power_up_settled`` at tt.
+   * - L1 the C_S bottom plates entered track at levels that depended on the code
+     - At each CLK fall sar_ctrl's reset of SU/SD raced the cdac's RS: a group moved to VSS climbed
+       to 0.55-0.69 V through its PMOS before RS opened it (a ``loop_dc`` copy at 0.25 FS, tt), and
+       the levels carried decisions 1-3 but not the fourth. The charge that the bottom plates then
+       took from V_L at the start of track, passed into the virtual ground through C2, was a
+       function of the code that is not linear in it: an unshaped error at the loop's input.
+     - fails a row (SNDR, with the RDAC's floor of T2)
+     - ``rtl/sar_ctrl.sv``: every SU/SD is reset once the code is stored and the comparator has
+       reset (``clr``), so every SAR group is back at VREF before CLK falls
+       (``doc/failures/cdac-track-kick.md``).
+     - ``tests/logic/tb_sar_ctrl.sv`` checks every SU/SD low before CLK falls after four decisions
+       (RTL and gates, CI); ``loop_sine``, row ``sndr_transistors_tt``.

@@ -9,7 +9,8 @@
 //   BPD   from the cdac: the bottom plates have reached the mid level.
 //   TRK   track phase to the cdac (top-plate switches closed).
 //   CMPCK comparator clock (high: evaluate, low: reset).
-//   SU2 SD2 SU1 SD1 SU0 SD0   cdac group moves after b3, b2, b1 (SD after a 1, SU after a 0).
+//   SU2 SD2 SU1 SD1 SU0 SD0   cdac group moves after b3, b2, b1 (SD after a 1, SU after a 0);
+//         all 0 again once the code is stored and the comparator has reset (clr).
 //   Q3..Q0 code of the last finished conversion (8 while RSTL is high).
 //   RSTL  loop reset (C1, C2 shorted): high in PD and through cycle 20.
 //   VALID high from cycle 37 after PD release.
@@ -128,8 +129,19 @@ module sar_ctrl (
 
   // ---------------------------------------------------------------- bits and cdac group moves
   // SDk holds the bit (the bit is 1: SD), SUk its complement; both are 0 until the bit is stored.
-  always_ff @(posedge ck_b3 or posedge sar_rst) begin
-    if (sar_rst) begin
+  // clr returns every group to VREF once the code is stored: after the fourth decision done drops
+  // CMPCK, the comparator resets and RDY falls, and from then until CLK falls every SU/SD is 0. So
+  // the C_S bottom plates wait for track at VREF whatever the code, and the charge that they take
+  // from V_L when track starts does not depend on the code. Without it they held the moves of
+  // decisions 1-3 (not of the fourth) into track, and their reset at CLK's fall raced the cdac's RS:
+  // a code-dependent charge at the loop filter's output that the loop does not shape
+  // (doc/failures/cdac-track-kick.md). done rises only while RDY is high, so done & ~RDY has one
+  // rising edge a conversion and no glitch.
+  logic clr;
+  always_comb clr = sar_rst | (done & ~RDY);
+
+  always_ff @(posedge ck_b3 or posedge clr) begin
+    if (clr) begin
       SD2 <= 1'b0;
       SU2 <= 1'b0;
     end else begin
@@ -138,8 +150,8 @@ module sar_ctrl (
     end
   end
 
-  always_ff @(posedge ck_b2 or posedge sar_rst) begin
-    if (sar_rst) begin
+  always_ff @(posedge ck_b2 or posedge clr) begin
+    if (clr) begin
       SD1 <= 1'b0;
       SU1 <= 1'b0;
     end else begin
@@ -148,8 +160,8 @@ module sar_ctrl (
     end
   end
 
-  always_ff @(posedge ck_b1 or posedge sar_rst) begin
-    if (sar_rst) begin
+  always_ff @(posedge ck_b1 or posedge clr) begin
+    if (clr) begin
       SD0 <= 1'b0;
       SU0 <= 1'b0;
     end else begin

@@ -139,3 +139,8 @@ def test_read_columns(tmp_path):
         m.read_columns(garbled, ["a", "b"])
     with pytest.raises(m.MeasureError):
         m.read_columns(tmp_path / "missing.txt", ["a"])
+
+
+def test_figure_lines_formats_floats_and_integers():
+    assert m.figure_lines({"a": 1.23456789, "b": 7, "c": -0.5e-7}) == ["a = 1.23457", "b = 7", "c = -5e-08"]
+    assert m.figure_lines({}) == []

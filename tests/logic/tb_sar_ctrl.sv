@@ -135,6 +135,9 @@ module tb_sar_ctrl;
     @(negedge clk_free);
     y = v;
     @(posedge CLK);
+    // Once the code is stored every group is back at VREF before track starts (clr).
+    #(TCLK / 2 - 0.1);
+    if ({SU2, SD2, SU1, SD1, SU0, SD0} !== 6'b0) fail("SU/SD not cleared after the fourth decision, before track");
     @(negedge CLK);
     #0.01;
     exp = code_of(v);

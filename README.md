@@ -104,8 +104,10 @@ Two commands do all on a fresh machine:
 
 `make tables` regenerates the gm/ID and delay tables; `make logic` builds the two views of the SAR
 logic (Icarus for d_cosim, a yosys netlist of kit cells). Runs outside CI: `make dc-sweep` (loop_dc
-at tt at 18 inputs, -0.85 to +0.85 FS; doc/dc_sweep.md and doc/img/dc_transfer.png; run in part:
-16 of 18 inputs, -0.85 to +0.65 FS, every error within 0.47 % FS)
+at tt at 18 inputs, -0.85 to +0.85 FS; doc/dc_sweep.md and doc/img/dc_transfer.png; run on
+2026-12-20 on the circuit of commit 617f087, before the change of doc/failures/cdac-track-kick.md:
+all 18 finished, every error within 0.47 % FS, growing with the input as a gain error of about
+0.55 %)
 and `make crossed` (each block's short bench at six crossed corners; doc/crossed_corners.md).
 `scripts/bench_times.py` prints each bench's wall time and its cost a cycle (CI prints it).
 

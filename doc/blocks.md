@@ -39,8 +39,11 @@ the top plate first). Logic-level helpers inside analog blocks are kit cells of 
    monotonic switching: SD moves the p-side group from VREF to VSS after a 1, SU the n-side group after
    a 0. RDY falls with the reset; CMPCK rises again. Four decisions: the first with no group moved,
    then the 4, 2 and 1 unit groups.
-4. After the fourth decision sar_ctrl holds the code on Q3..Q0 and stops; the rdac takes it at the CLK
-   falling edge, drives its units and shows it as B3..B0, which are also the outputs D3..D0.
+4. After the fourth decision sar_ctrl holds the code on Q3..Q0 and stops; once the comparator has reset
+   (RDY low) it clears every SU/SD, so the SAR groups return to VREF and every C_S bottom plate waits
+   for track at a level that does not depend on the code (doc/failures/cdac-track-kick.md). The rdac
+   takes the code at the CLK falling edge, drives its units and shows it as B3..B0, which are also the
+   outputs D3..D0.
 
 Loop reset: PD high, and after PD falls until cycle 20: RSTL high (C1 and C2 shorted), Q = 8. VALID
 rises after cycle 36. Cycle 1 is the first CLK period after PD falls.

@@ -77,6 +77,7 @@ few cycles, well before VALID (cycle 37).
 ![DC error against the input](img/dc_transfer.png)
 
 DC error against the input, `make dc-sweep` of 2026-12-20 (commit 617f087, loop_dc at tt,
-schematic; `scripts/plot_dc_transfer.py`): 16 of the 18 inputs finished, -0.85 to +0.65 FS, the
-error growing with |input| to 0.47 % FS (a gain error near 0.55 %); +0.75 and +0.85 FS were not run
-to their end (doc/dc_sweep.md).
+schematic; `scripts/plot_dc_transfer.py`; +0.75 and +0.85 FS run again at commit 4af655a, the same
+circuit): all 18 inputs, -0.85 to +0.85 FS, finished, the error growing with |input| to 0.47 % FS
+(a gain error near 0.55 %) (doc/dc_sweep.md). The circuit of that sweep is the one before the
+change of doc/failures/cdac-track-kick.md.
