@@ -23,8 +23,8 @@ than planned, or is at risk at a corner not yet run), *unguarded* (no bench reac
 Figures quoted below are from the review named in each row (schematic). Rows still open, with their
 reasons and best figures, are in ``signoff/pending``; the figures of the last CI run are in the
 README's results table and ``doc/results.md``. Every guard named below that is a row stands in
-``signoff/ctdsm.toml`` and ran in the CI verification of 2026-12-20, but for the model's
-(``sndr_model``, not built) and ``make dc-sweep`` (run in part outside CI).
+``signoff/ctdsm.toml`` and ran in the CI verification of 2026-12-20 (commit ffb7c50), but for the
+model's (``sndr_model``, not built) and ``make dc-sweep`` (run outside CI, all 18 inputs).
 
 .. list-table::
    :header-rows: 1
@@ -172,13 +172,15 @@ README's results table and ``doc/results.md``. Every guard named below that is a
        until VDD is within 1.08-1.32 V. The ramp with PD high is simulated.
      - Bench ``power_up``: VDD ramps from 0 over 10 us with PD high, PD released once VDD is within
        range, the loop run 100 cycles; rows ``power_up_no_overload`` and ``power_up_settled`` at tt.
+       The same ramp with PD low, run once outside CI (the logic as kit cells, tt): VALID rose at
+       VDD 0.62 V while the codes stayed 8 until about 0.83 V (README's port table).
    * - L1 the C_S bottom plates entered track at levels that depended on the code
      - At each CLK fall sar_ctrl's reset of SU/SD raced the cdac's RS: a group moved to VSS climbed
        to 0.55-0.69 V through its PMOS before RS opened it (a ``loop_dc`` copy at 0.25 FS, tt), and
        the levels carried decisions 1-3 but not the fourth. The charge that the bottom plates then
        took from V_L at the start of track, passed into the virtual ground through C2, was a
        function of the code that is not linear in it: an unshaped error at the loop's input.
-     - fails a row (SNDR, with the RDAC's floor of T2)
+     - loses margin (SNDR: 62.3 dB before, 63.9 after, within the record's spread of about 1.4 dB)
      - ``rtl/sar_ctrl.sv``: every SU/SD is reset once the code is stored and the comparator has
        reset (``clr``), so every SAR group is back at VREF before CLK falls
        (``doc/failures/cdac-track-kick.md``).

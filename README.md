@@ -30,7 +30,7 @@ filter carries only shaped quantization error, and no direct feedback DAC is nee
 | VINP, VINN | in | IF input, 0.8 Vpp differential full scale, common mode 0.30 V (doc/headroom.md); 5 kOhm input resistors and the sampling top plates load it, and each bootstrapped top-plate switch takes C_b x VIN from its pin every track (about 1.6 uA at 0.5 V, a 310 kOhm load) |
 | CLK | in | 40 MHz, 50 % duty. Low: track. Rising edge: sampling. High: SAR window |
 | VREF | in | 1.00 V reference, returned to VSS; feeds the RDAC units and the CDAC bottom plates |
-| PD | in | power-down, high = off, asynchronous; gates CLK at the macro input. **PD must be high while VDD rises** and stay high until VDD is within 1.08-1.32 V: PD is the logic's only reset, and with PD low through the ramp the wake-up counter, VALID and the code register start at random (`power_up` ramps VDD over 10 us with PD high and releases PD once VDD is in range: the wake-up holds at tt; the same ramp with PD low has not been simulated to its end) |
+| PD | in | power-down, high = off, asynchronous; gates CLK at the macro input. **PD must be high while VDD rises** and stay high until VDD is within 1.08-1.32 V: PD is the logic's only reset, and with PD low through the ramp the wake-up counter, VALID and the code register start at random (`power_up` ramps VDD over 10 us with PD high and releases PD once VDD is in range: the wake-up holds at tt. The same ramp with PD low, run once outside CI (tt, 0 FS, the logic of commit 4af655a as kit cells, schematic, 2026-12-20): the wake-up counter runs as soon as the cells switch, RSTL falls at 4.73 us (VDD 0.57 V) and VALID rises at 5.13 us (VDD 0.62 V), 4 us before VDD reaches 1.08 V, while the codes stay 8 until VDD is near 0.83 V and only then follow the input: with PD low through the ramp VALID does not mean valid codes) |
 | D3..D0 | out | code 0-15, changes at the CLK falling edge, read at the rising edge; 8 in power-down and through the loop reset. V(D) = (2D - 15)/15 x 0.4 V |
 | VALID | out | low in power-down and through wake-up; high from cycle 37 after PD falls |
 | VDD, VSS | supply | 1.08-1.32 V, one supply for analog and logic |
@@ -41,11 +41,11 @@ the benches). Headroom choices: `doc/headroom.md`. Design review guards: `doc/de
 ## Results
 
 All figures below are **schematic** (every block as transistors, no layout drawn), from the CI
-verification of 2026-12-20 (`.ci/run` on a clean clone of commit 88a7d08, HOME empty, CI=true,
-ngspice 45, `signoff run -j 8`, 81 minutes), unless a line says otherwise. The full table of every
-run is `doc/results.md` (generated from that run's spec/values.csv). Rows still open, with their
-reasons: `signoff/pending`. The committed configuration differs from that run only in loop_sine's
-time limit (55 minutes there, 100 now: the run took 54) and in signoff/pending.
+verification of 2026-12-20 (`.ci/run` on a clean clone of commit ffb7c50, HOME empty, CI=true,
+ngspice 45, `signoff run -j 8`, 82 minutes, SIGNOFF OPEN), unless a line says otherwise. The full
+table of every run is `doc/results.md` (generated from that run's spec/values.csv). Rows still open,
+with their reasons: `signoff/pending`. The commits after that run change documents, comments and
+signoff/pending only.
 
 | row (limit) | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|
@@ -53,11 +53,11 @@ time limit (55 minutes there, 100 now: the run took 54) and in signoff/pending.
 | dc_no_fs_run, loop_dc fs_run (<= 7 cycles) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
 | wakeup_settled, loop_dc wake_err_pct (<= 1 % FS) | 0.16, 0.00, 0.26 | 0.16, 0.00, 0.00 | 0.10, 0.00, 0.10 | met |
 | wakeup_no_overload, loop_dc wake_fs_run (<= 7 cycles) | 1, 0, 1 | 2, 0, 1 | 2, 0, 1 | met |
-| sndr_transistors_tt, loop_sine sndr_db (>= 64 dB, tt) | **62.3** (63.7 with reltol 1e-3, outside CI) | - | - | open: missed (signoff/pending; doc/failures/rdac-inband-floor.md) |
+| sndr_transistors_tt, loop_sine sndr_db (>= 64 dB, tt) | **63.94** | - | - | open: missed by 0.06 dB (signoff/pending; doc/failures/cdac-track-kick.md) |
 | power_tt, power p_mw (<= 4.5 mW, tt; stretch 3 mW) | 0.72 | - | - | met, stretch met |
 | pd_current, pd i_ua (<= 10 uA, ff_hot) | - | - | 5.45 | met |
-| sar_spare, sarq spare_ns (>= 1 ns, ss_cold) | - | 3.71 | - | met |
-| comp_offset_sigma (<= 5 mV, 30 samples, tt, 1.08 V) | 3.47 | - | - | met |
+| sar_spare, sarq spare_ns (>= 1 ns, ss_cold) | - | 3.01 | - | met |
+| comp_offset_sigma (<= 5 mV, 30 samples, tt, 1.08 V; the cdac's bootstrapped switches) | 3.41 | - | - | met |
 | ota_pm (>= 55 deg) | 87.0 | 92.9 | 84.8 | met |
 | ota_cm_pm (>= 45 deg) | 84.3 | 84.8 | 82.4 | met |
 | bias_startup_time, bias_start t_us (<= 1 us) | 0.102 | 0.142 | 0.124 | met |
@@ -65,7 +65,7 @@ time limit (55 minutes there, 100 now: the run took 54) and in signoff/pending.
 | sndr_model, model_agreement | - | - | - | not built (the model is a later stage) |
 | logic_bench, logic_reset_known (Icarus, RTL and gates) | 0, 0 | - | - | met |
 | logic_setup_slack, logic_hold_slack, logic_route_clean | - | - | - | not built (no flow script yet) |
-| project: vl_peak_dc (<= 300 mV), loop_release (= cycle 21) | 58, 48, 61; 21 | 51, 41, 51; 21 | 94, 58, 85; 21 | met |
+| project: vl_peak_dc (<= 300 mV), loop_release (= cycle 21) | 59, 48, 61; 21 | 53, 41, 51; 21 | 85, 59, 111; 21 | met |
 | project: vl_peak_sine (<= 300 mV), sine_record_after_valid (>= 37) | 82; 49 | - | - | met |
 | project: ota_sat_margin (>= 50 mV) | 176.5 | 84.6 | 77.0 | met |
 | project: ota_a0 (>= 50 dB), ota_gain_at_vl_peak (>= 85 %) | 52.2; 97.8 | 53.7; 98.5 | **48.3**; 91.5 | ota_a0 open at ff_hot (signoff/pending) |
@@ -75,24 +75,26 @@ time limit (55 minutes there, 100 now: the run took 54) and in signoff/pending.
 | project: top_settle (<= 4 mV) | 0.001 | 0.067 | 0.003 | met (first cut at ss_cold: 84.3 mV) |
 | project: overload_recovery (<= 16 cycles, ss_cold) | - | 5 | - | met |
 | project: power_up_no_overload (<= 7), power_up_settled (<= 1 % FS), tt | 0; 0.00 | - | - | met |
-| project: sar_codes, sar_complete (0), sar_cmp_setup (>= 112 ps), ss_cold | - | 0, 0; 291 | - | met (tt outside CI, 2026-12-20: 0, 0; 185 ps) |
+| project: sar_codes, sar_complete (0), sar_cmp_setup (>= 112 ps), ss_cold | - | 0, 0; 324 | - | met (tt outside CI, before the logic's change of doc/failures/cdac-track-kick.md: 0, 0; 185 ps) |
 
 Every long run of that CI verification finished (the 50 ps step bound, doc/failures/loop-timestep.md).
 Run times and the cost of a cycle (wall time with 8 runs side by side; `scripts/bench_times.py`):
 
 | bench | runs | wall time each | cost a cycle |
 |---|---|---|---|
-| loop_dc (288 cycles + power-down) | 9 | 26-29 minutes | 5.4-5.9 s |
-| loop_sine (560 cycles) | 1 | 54 minutes (started at 27) | 5.8 s |
-| overload (140 cycles), power_up (10 us ramp + 100 cycles) | 1 each | 14; 33 minutes | 5.8 s (overload) |
-| power (kit-cell logic, 112 cycles), pd (kit-cell logic, 3.2 us) | 1 each | 51; 37 minutes | 26.1; 17.5 s |
-| sarq (kit-cell logic, 70 conversions, ss_cold) | 1 | 28 minutes | 22.7 s |
+| loop_dc (288 cycles + power-down) | 9 | 25-27 minutes | 5.2-5.5 s |
+| loop_sine (560 cycles) | 1 | 57 minutes (started at 26) | 6.0 s |
+| overload (140 cycles), power_up (10 us ramp + 100 cycles) | 1 each | 15; 38 minutes | 6.0 s (overload) |
+| power (kit-cell logic, 112 cycles), pd (kit-cell logic, 2.2 us) | 1 each | 55; 27 minutes | 28.0; 18.0 s |
+| sarq (kit-cell logic, 70 conversions, ss_cold) | 1 | 27 minutes | 22.3 s |
 
 Before (the CI run of 2026-12-19, the first cut, no step bound, 12 runs side by side): each loop_dc
 run 62-67 minutes, about 13 s of wall time a cycle, and the whole `signoff run` 82 minutes with the
 longest runs stopped early; the shared tool notes measured 4.1-4.3 s of one core a cycle. Now: about
 1530 Newton iterations a cycle (reltol 2e-3, xtrtol 2; 18 % fewer than reltol 1e-3 with the same
-codes), and CI takes 81 minutes against the 60 asked for (signoff/pending, loop_run_time).
+codes), and CI takes 82 minutes against the 60 asked for (signoff/pending, loop_run_time): signoff
+starts the runs in the order of the specification's rows, so a loop_dc run and loop_sine in a row
+set its length (doc/failures/loop-sim-speed.md).
 
 ## Use
 

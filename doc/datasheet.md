@@ -39,22 +39,22 @@ CLK falling edge and is read at the rising edge; it is 8 in power-down and throu
 ## Performance
 
 Schematic figures from the CI verification of 2026-12-20 (`.ci/run` on a clean clone of commit
-88a7d08), unless a line says otherwise; the complete table with limits and states is README's, every
+ffb7c50), unless a line says otherwise; the complete table with limits and states is README's, every
 run's value is in doc/results.md.
 
 | figure | value | conditions | source |
 |---|---|---|---|
-| SNDR, 1.25 MHz band, -3 dBFS | 62.3 dB (spec 64: not met) | tt, 512 codes after VALID, tone at 234 kHz; 63.7 dB with reltol 1e-3 in a run outside CI | loop_sine, schematic; devices are noiseless in transient |
+| SNDR, 1.25 MHz band, -3 dBFS | 63.9 dB (spec 64: not met) | tt, 512 codes after VALID, tone at 234 kHz | loop_sine, schematic; devices are noiseless in transient |
 | DC tracking error | 0.29 % FS worst | -0.5, 0, +0.5 FS at tt, ss_cold, ff_hot, mean of cycles 33-288 | loop_dc, schematic |
 | wake-up | loop released at cycle 21, VALID at 37, at most 2 full-scale cycles, settled within 0.26 % FS | same runs | loop_dc, schematic |
 | wake-up after a 10 us supply ramp (PD high) | no full-scale cycle, 0 % FS error in cycles 49-80 | tt | power_up, schematic |
 | overload recovery | 5 cycles after 32 cycles at 1.25 FS | ss_cold | overload, schematic |
 | power | 0.72 mW (VDD 0.65, VREF 0.07) | tt, 1.2 V, 27 C, running at -3 dBFS after VALID | power, schematic, logic as kit cells |
 | power-down current, VDD and VREF | 5.45 uA | ff_hot (1.32 V, 125 C), CLK running | pd, schematic |
-| comparator offset sigma | 3.47 mV | 30 fixed-seed samples, tt, 1.08 V | comp_offset, schematic |
+| comparator offset sigma | 3.41 mV | 30 fixed-seed samples, tt, 1.08 V, behind the cdac's bootstrapped switches | comp_offset, schematic |
 | OTA phase margin in the filter | 84.8-92.9 deg (CM loops 82.4-84.8) | tt, ss_cold, ff_hot | ota_loop, schematic |
 | OTA gain in the filter | 52.2 / 53.7 / 48.3 dB (row 50: ff_hot open) | tt / ss_cold / ff_hot | ota_loop, schematic |
-| SAR quantizer | 0 wrong of the checked codes, fourth decision 8.77 ns after the rising edge (3.71 ns to spare) | ss_cold | sarq, schematic, logic as kit cells |
+| SAR quantizer | 0 wrong of the checked codes, fourth decision 9.48 ns after the rising edge (3.01 ns to spare) | ss_cold | sarq, schematic, logic as kit cells |
 | RDAC switching | instants within 28.5 / 76.5 / 24.6 ps over groups, sides and directions; nonlinear step charge 0.27 / 0.38 / 0.21 fC (one LSB: 267 fC a cycle) | tt / ss_cold / ff_hot | rdac_step, schematic |
 | top-plate settling after the largest D[n-1] step | 0.067 mV worst | ss_cold, VIN at both ends of the range | top_settle, schematic |
 | bias start-up | 0.10-0.14 us | from PD release, OTA loaded | bias_start, schematic |
@@ -65,7 +65,7 @@ run's value is in doc/results.md.
 ![output spectrum at tt](img/spectrum_tt.png)
 
 Output spectrum of the 512 codes after VALID of `loop_sine` at tt in the CI verification of
-2026-12-20 (schematic; drawn by `scripts/plot_loop.py` from that run's folder): 62.3 dB in band.
+2026-12-20 (schematic; drawn by `scripts/plot_loop.py` from that run's folder): 63.9 dB in band.
 
 ![codes of four loop_dc runs](img/dc_codes.png)
 

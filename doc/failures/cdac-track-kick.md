@@ -32,3 +32,33 @@ four decisions; the sar_ctrl of the commit before fails that check.
 Shown (the same `loop_dc` copy with the change, 2026-12-20): every SAR group at VREF from at least
 3 ns before CLK falls; at the start of track BP2 and BN2 leave VREF together (0.90 and 0.89 V at 0.6
 ns, 0.64 and 0.63 V at 0.8 ns).
+
+Result: `loop_sine` at tt with the change (schematic, commit ffb7c50, the deck's settings, run
+outside CI with `signoff sim`): **63.94 dB** against 62.33 dB before it; H2 -75.9 dBc (from -73.0),
+H3 -75.4, H5 -71.8; the in-band floor between the harmonics stays near -76 dBc a bin (64.3 dB
+without the harmonics). The row `sndr_transistors_tt` (64 dB) is still missed, by 0.06 dB. The gain
+is within the spread of this record: runs a few codes apart move it by up to 1.4 dB (62.33 and
+63.69 dB at reltol 2e-3 and 1e-3, 33 of 512 codes apart), and a copy of the circuit before the change
+with an ideal buffer between Y and the quantizer, which keeps the bottom plates' charge away from
+the filter altogether, gave 62.12 dB (below). So the change removes a race and a code-dependent
+charge, and is kept for that; it is not shown to be what limits the SNDR.
+
+Other diagnostic copies of `loop_sine` on the circuit before the change (tt, the deck's settings
+unless named; one block or setting changed each; 2026-12-20), for the floor that remains:
+
+| copy | SNDR (dB) | floor between harmonics (dBc a bin) |
+|---|---|---|
+| as committed (4af655a) | 62.33 | -75 |
+| reltol 1e-4 (no xtrtol) | 62.24 | -74 |
+| reltol 5e-4 | 63.69 | -77 |
+| the RDAC's units as one rppd instance a group | 62.33 (the same codes) | -75 |
+| an ideal unity buffer from the filter's output Y to the quantizer's V_L | 62.12 | -74 |
+| VDD and VREF ideal at the pins (no package network, no decoupling) | 49.33 | -61 |
+| VINP and VINN from 1 mOhm in place of 50 Ohm | 53.12 | -65 |
+| an ideal RDAC (XSPICE latch, identical 30 ps edges, behavioural unit currents) | 52.49 | -64 |
+
+The floor is not the tolerance (reltol 1e-4 gives it too), and not the quantizer's load on the
+filter (the ideal buffer leaves it). The three copies that made a part ideal raised it by 10-14 dB;
+that is not understood: each of them switches sharper edges or stiffer sources into the circuit, so
+they are not read as showing that the package network or the 50 Ohm sources help. The floor's source
+is not localized.

@@ -63,3 +63,23 @@ In the CI verification of 2026-12-20 (`.ci/run` on a clean clone of commit 88a7d
 minutes (about 1530 iterations and 5.4-5.9 s of wall time a cycle, 8 runs side by side), loop_sine
 54 minutes from its start at minute 27, and the whole of CI 81 minutes, against the 60 asked for.
 loop_sine's SNDR with these settings, 62.3 dB, lies 1.4 dB from the 63.7 dB of reltol 1e-3.
+
+## 2026-12-20, later: the order of the runs, the RDAC's groups, pd
+
+- The order of the runs: in the CI verification of commit 88a7d08 signoff started the benches in
+  the order of the specification's rows (dc_tracking, sndr_transistors_tt, power_tt, pd_current,
+  sar_spare, ...), not in the order of signoff/ctdsm.toml's bench list: eight loop_dc runs at once,
+  the ninth, loop_sine, power, pd and sarq as they ended. So a loop_dc run and loop_sine in a row
+  (27 + 54 minutes) set CI's length, and reordering the bench list does not move it.
+- The RDAC's 2^i units of a group as one rppd instance of multiplicity 2^i (design/rdac.spice):
+  loop_sine at tt gave the same code in all 560 cycles, 4034 s against 4196-4199 s of analysis time
+  for three other copies run side by side (4 % less), with the same Newton iterations.
+- pd: power-down at 0.8 us and the mean over 1.2-2.2 us in place of 1.0 us and 2.0-3.2 us (the
+  current is within 0.25 % of its final value 0.2 us after the entry at ff_hot): 2.2 us of simulated
+  time in place of 3.2; 5.45 uA both ways.
+- Tolerance: loop_sine's whole record at reltol 1e-4 (commit 4af655a) gave the same codes as the
+  deck's settings in cycles 1-154 and 62.24 dB against 62.33 dB, with 2.34 times the Newton
+  iterations (2.01 million against 0.86 million).
+- The CI verification of commit ffb7c50 (the changes above and doc/failures/cdac-track-kick.md):
+  82 minutes; loop_dc runs 25-27 minutes (5.2-5.5 s a cycle), loop_sine 57 from minute 26, power
+  55, pd 27, every long run finished.
