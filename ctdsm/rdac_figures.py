@@ -121,8 +121,7 @@ def main():
     if len(words) != 2:
         raise m.MeasureError("rdac_conditions.txt must hold: vdd vref")
     vdd, vref = float(words[0]), float(words[1])
-    for name, value in figures(t, cols, vdd, vref, period=25e-9).items():
-        print(f"{name} = {value:.6g}")
+    m.print_figures(figures(t, cols, vdd, vref, period=25e-9))
 
 
 if __name__ == "__main__":
