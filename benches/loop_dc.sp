@@ -16,8 +16,6 @@ VIN ving 0 {0.30 - vin_fs*0.2}
 RIP vipg vinp 50
 RIN ving vinn 50
 XDUT vinp vinn clk vref pd d3 d2 d1 d0 valid vdd 0 ctdsm
-.include include/step_guard.spice
-XSG xdut.gclk xdut.xsarq.bpd xdut.xsarq.cmpck xdut.xsarq.rdy step_guard fsg=2.75g
 * outputs drive a 10 fF pin load each
 CD3 d3 0 10f
 CD2 d2 0 10f
@@ -38,22 +36,22 @@ VCOND2 cfs 0 {vin_fs}
 * from reltol 1e-4 at cycle 31 (10 cycles after the release), one code of 43 in the mean of cycles
 * 33-75 (0.16 % FS). These settings take 18 % fewer Newton iterations than reltol 1e-3 and 57 %
 * fewer than reltol 1e-4.
-* Time step: the bound of benches/include/step_guard.spice, in place of a fixed maximum step of
-* 50 ps: at most about 50 ps from each comparator decision's start through its regeneration
-* and after each clock fall, free where every latch is in reset. fsg = 2.75g: with this
-* deck's tolerances the steps there were at most 43 ps (loop_dc at tt, its first 24 cycles, 2026-12-20).
-* guard_step_ps prints the largest such step of each run.
+* Maximum time step 50 ps (the fourth tran argument). The comparator's latch regenerates with a time
+* constant of about 20 ps at tt (comp_speed: decision 392 ps at 1 mV, 345 ps at 10 mV, 47 ps a decade),
+* and goes from its input to the rails in about 300 ps. A step of 200 ps or more into that
+* regeneration spans a gain of e^10 in one step; ngspice 45's Newton iterate then diverges to 1e6 V
+* and more, and its smaller retries start from that iterate (doc/failures/loop-timestep.md), so the
+* run stops with 'timestep too small'. 50 ps keeps six or more points through each regeneration.
 .options klu
 .option reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
 .control
-save v(clk) v(pd) v(d3) v(d2) v(d1) v(d0) v(valid) v(xdut.rstl) v(xdut.yp) v(xdut.yn) v(cvdd) v(cfs) v(xdut.gclk) v(xdut.xsarq.cmpck)
+save v(clk) v(pd) v(d3) v(d2) v(d1) v(d0) v(valid) v(xdut.rstl) v(xdut.yp) v(xdut.yn) v(cvdd) v(cfs)
 set xtrtol=2
-tran 0.5n 7.32u
+tran 0.5n 7.32u 0 50p
 rusage trantime traniter tranpoints
 let cv = v(cvdd)[0]
 let cf = v(cfs)[0]
 echo "$&cv $&cf 0" > loop_conditions.txt
-wrdata steps.txt v(xdut.gclk) v(xdut.xsarq.cmpck)
 linearize v(clk) v(pd) v(d3) v(d2) v(d1) v(d0) v(valid) v(xdut.rstl) v(xdut.yp) v(xdut.yn)
 wrdata loop.txt v(clk) v(pd) v(d3) v(d2) v(d1) v(d0) v(valid) v(xdut.rstl) v(xdut.yp) v(xdut.yn)
 .endc

@@ -32,8 +32,6 @@ VIN ving 0 pwl(0 {0.30 - vin0*0.2} {t_over} {0.30 - vin0*0.2} {t_over + tedge} {
 RIP vipg vinp 50
 RIN ving vinn 50
 XDUT vinp vinn clk vref pd d3 d2 d1 d0 valid vdd 0 ctdsm
-.include include/step_guard.spice
-XSG xdut.gclk xdut.xsarq.bpd xdut.xsarq.cmpck xdut.xsarq.rdy step_guard fsg=2.75g
 * outputs drive a 10 fF pin load each
 CD3 d3 0 10f
 CD2 d2 0 10f
@@ -48,17 +46,14 @@ VCOND4 ctoe 0 {(t_over + tedge)*1e6}
 VCOND5 ctbs 0 {t_back*1e6}
 VCOND6 ctbe 0 {(t_back + tedge)*1e6}
 * Simulator settings of loop_dc (the reasons are there): KLU, reltol 2e-3, xtrtol 2, abstol 100 pA,
-* vntol 10 uV, chgtol 0.1 fC.
-* Time step: the bound of benches/include/step_guard.spice, in place of a fixed maximum step of
-* 50 ps: at most about 50 ps from each comparator decision's start through its regeneration
-* and after each clock fall, free where every latch is in reset. fsg = 2.75g: with this
-* deck's tolerances the steps there were at most 43 ps (loop_dc at tt, its first 24 cycles, 2026-12-20).
+* vntol 10 uV, chgtol 0.1 fC, and a maximum time step of 50 ps, below the comparator latch's regeneration
+* (a time constant of about 20 ps at tt, 300 ps from input to rails).
 .options klu
 .option reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
 .control
 save v(clk) v(pd) v(d3) v(d2) v(d1) v(d0) v(valid) v(xdut.yp) v(xdut.yn) v(cvdd) v(cover) v(cback) v(ctoe) v(ctbs) v(ctbe)
 set xtrtol=2
-tran 0.5n 3.601u
+tran 0.5n 3.601u 0 50p
 rusage trantime traniter tranpoints
 let cv = v(cvdd)[0]
 let co = v(cover)[0]

@@ -17,8 +17,6 @@ VIN ving 0 sin(0.30 -0.14142 {ftone})
 RIP vipg vinp 50
 RIN ving vinn 50
 XDUT vinp vinn clk vref pd d3 d2 d1 d0 valid vdd 0 ctdsm
-.include include/step_guard.spice
-XSG xdut.gclk xdut.xsarq.bpd xdut.xsarq.cmpck xdut.xsarq.rdy step_guard fsg=3.6g
 CD3 d3 0 10f
 CD2 d2 0 10f
 CD1 d1 0 10f
@@ -31,16 +29,18 @@ VCOND2 cref 0 {vref}
 * reltol of 1e-4; no whole record of this bench has been compared with a run at 1e-4. (reltol 2e-3
 * stopped a loop_dc run at 1.40 us, and chgtol 0.1 fC the benches with the logic on transistors at
 * 0.1 us, with 'timestep too small'.)
-* Time step: the bound of benches/include/step_guard.spice, in place of a fixed maximum step of
-* 50 ps: at most about 50 ps from each comparator decision's start through its regeneration
-* and after each clock fall, free where every latch is in reset. fsg = 3.6g: with the
-* logic as kit cells and this deck's tolerances the steps there were at most 41 ps (power at tt, its first 24 cycles, 2026-12-20).
+* Maximum time step 50 ps (the fourth tran argument). The comparator's latch regenerates with a time
+* constant of about 20 ps at tt (comp_speed: decision 392 ps at 1 mV, 345 ps at 10 mV, 47 ps a decade),
+* and goes from its input to the rails in about 300 ps. A step of 200 ps or more into that
+* regeneration spans a gain of e^10 in one step; ngspice 45's Newton iterate then diverges to 1e6 V
+* and more, and its smaller retries start from that iterate (doc/failures/loop-timestep.md), so the
+* run stops with 'timestep too small'. 50 ps keeps six or more points through each regeneration.
 .options klu
 .option reltol=1e-3 abstol=1e-10 vntol=1e-5
 .control
 save i(VSUP) i(VREFS) v(valid) v(cvdd) v(cref)
 * cycle k starts at 100 ns + (k - 1) x 25 ns: cycles 49-80 run from 1.300 us to 2.100 us
-tran 0.5n 2.12u
+tran 0.5n 2.12u 0 50p
 rusage trantime traniter tranpoints
 meas tran ivdd avg i(VSUP) from=1.3u to=2.1u
 meas tran iref avg i(VREFS) from=1.3u to=2.1u

@@ -44,8 +44,6 @@ VIN ving 0 {0.30 - vin_fs*0.2}
 RIP vipg vinp 50
 RIN ving vinn 50
 XDUT vinp vinn clk vref pd d3 d2 d1 d0 valid vdd 0 ctdsm
-.include include/step_guard.spice
-XSG xdut.gclk xdut.xsarq.bpd xdut.xsarq.cmpck xdut.xsarq.rdy step_guard fsg=2.75g
 * outputs drive a 10 fF pin load each
 CD3 d3 0 10f
 CD2 d2 0 10f
@@ -57,21 +55,19 @@ VCOND1 cvdd 0 {vdd}
 VCOND2 cfs 0 {vin_fs}
 * Simulator settings: those of loop_dc (KLU, reltol 2e-3, xtrtol 2, abstol 100 pA, vntol 10 uV, chgtol 0.1 fC;
 * the reasons are in benches/loop_dc.sp and doc/failures/loop-sim-speed.md).
-* Time step: the bound of benches/include/step_guard.spice, in place of a fixed maximum step of
-* 50 ps: at most about 50 ps from each comparator decision's start through its regeneration
-* and after each clock fall, free where every latch is in reset. fsg = 2.75g: with this
-* deck's tolerances the steps there were at most 43 ps (loop_dc at tt, its first 24 cycles, 2026-12-20).
-* guard_step_ps prints the largest such step of each run.
+* Maximum time step 50 ps (the fourth tran argument), as in every long deck: the comparator's latch
+* regenerates with a time constant of about 20 ps at tt; a step of 200 ps or more into that
+* regeneration lets ngspice 45's Newton iterate diverge and the run stop with 'timestep too small'
+* (doc/failures/loop-timestep.md). 50 ps keeps six or more points through each regeneration.
 .options klu
 .option reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
 .control
-save v(clk) v(pd) v(d3) v(d2) v(d1) v(d0) v(valid) v(xdut.rstl) v(xdut.yp) v(xdut.yn) v(vdd) v(cvdd) v(cfs) v(xdut.gclk) v(xdut.xsarq.cmpck)
+save v(clk) v(pd) v(d3) v(d2) v(d1) v(d0) v(valid) v(xdut.rstl) v(xdut.yp) v(xdut.yn) v(vdd) v(cvdd) v(cfs)
 set xtrtol=2
-tran 0.5n $&tstop
+tran 0.5n $&tstop 0 50p
 let cv = v(cvdd)[0]
 let cf = v(cfs)[0]
 echo "$&cv $&cf 0" > loop_conditions.txt
-wrdata steps.txt v(xdut.gclk) v(xdut.xsarq.cmpck)
 linearize v(clk) v(pd) v(d3) v(d2) v(d1) v(d0) v(valid) v(xdut.rstl) v(xdut.yp) v(xdut.yn) v(vdd)
 wrdata loop.txt v(clk) v(pd) v(d3) v(d2) v(d1) v(d0) v(valid) v(xdut.rstl) v(xdut.yp) v(xdut.yn)
 wrdata power_up_vdd.txt v(vdd)

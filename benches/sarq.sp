@@ -33,8 +33,6 @@ XT2 b2 vdd 0 sg13g2_tielo
 XT1 b1 vdd 0 sg13g2_tielo
 XT0 b0 vdd 0 sg13g2_tielo
 XQ vdd 0 vref vinp vinn vlp vln b3 b2 b1 b0 gclk pda q3 q2 q1 q0 rstl valid cken ctdsm_sarq
-.include include/step_guard.spice
-XSG gclk xq.bpd xq.cmpck xq.rdy step_guard fsg=3.6g
 * each Q drives an RDAC flip-flop's D input (about 3 fF) and its wire
 CQ3 q3 0 5f
 CQ2 q2 0 5f
@@ -49,10 +47,12 @@ VCOND1 cvdd 0 {vdd}
 * reltol of 1e-4; no whole record of this bench has been compared with a run at 1e-4. (reltol 2e-3
 * stopped a loop_dc run at 1.40 us, and chgtol 0.1 fC the benches with the logic on transistors at
 * 0.1 us, with 'timestep too small'.)
-* Time step: the bound of benches/include/step_guard.spice, in place of a fixed maximum step of
-* 50 ps: at most about 50 ps from each comparator decision's start through its regeneration
-* and after each clock fall, free where every latch is in reset. fsg = 3.6g: with the
-* logic as kit cells and this deck's tolerances the steps there were at most 41 ps (power at tt, its first 24 cycles, 2026-12-20).
+* Maximum time step 50 ps (the fourth tran argument). The comparator's latch regenerates with a time
+* constant of about 20 ps at tt (comp_speed: decision 392 ps at 1 mV, 345 ps at 10 mV, 47 ps a decade),
+* and goes from its input to the rails in about 300 ps. A step of 200 ps or more into that
+* regeneration spans a gain of e^10 in one step; ngspice 45's Newton iterate then diverges to 1e6 V
+* and more, and its smaller retries start from that iterate (doc/failures/loop-timestep.md), so the
+* run stops with 'timestep too small'. 50 ps keeps six or more points through each regeneration.
 .options klu
 .option reltol=1e-3 abstol=1e-10 vntol=1e-5
 .control
@@ -61,7 +61,7 @@ save v(gclk) v(xq.rdy) v(q3) v(q2) v(q1) v(q0) v(cvdd)
 * inverted copy for the SU flops, ck_b3..ck_q the gated RDY clocks; ctdsm/sarq_figures.py checks
 * these names against the netlist and fails if the synthesis renamed them)
 save v(xq.outp) v(xq.xlogic.n30) v(xq.xlogic.ck_b3) v(xq.xlogic.ck_b2) v(xq.xlogic.ck_b1) v(xq.xlogic.ck_q)
-tran 0.2n 1.83u
+tran 0.2n 1.83u 0 50p
 rusage trantime traniter tranpoints
 let cv = v(cvdd)[0]
 echo "$&cv" > sarq_conditions.txt

@@ -4,11 +4,8 @@
     python3 -m ctdsm.loop_figures sine   loop_sine: in-band SNDR of the -3 dBFS tone
     python3 -m ctdsm.loop_figures power_up   power_up: wake-up after a supply ramp (PD high)
 
-The deck writes loop.txt (wrdata of the vectors in COLUMNS, linearized), its conditions in
-loop_conditions.txt ("vdd vin_fs tone_bin") and steps.txt (GCLK and CMPCK at the simulator's own
-time points, before linearize), from which guard_step_ps is read: the largest time step within
-400 ps after a CMPCK rising edge (the comparator's regeneration) or 500 ps after a GCLK falling
-edge (the RDAC's retiming latches), the steps that benches/include/step_guard.spice bounds. Every figure is printed as `name = value`; a missing
+The deck writes loop.txt (wrdata of the vectors in COLUMNS, linearized) and its conditions in
+loop_conditions.txt ("vdd vin_fs tone_bin"). Every figure is printed as `name = value`; a missing
 or garbled file, or a record too short for a window, ends the script with an error.
 """
 import os
@@ -60,18 +57,6 @@ def vl_peak_mv(t, cols, start):
     if vl.size == 0:
         raise m.MeasureError("no V_L samples after the record's start")
     return 1e3 * float(np.max(np.abs(vl)))
-
-
-REGEN_SPAN = 400e-12    # a decision at 1 mV takes 392 ps at tt (comp_speed)
-RETIME_SPAN = 500e-12   # the RDAC's retiming latches cross 266-367 ps after the clock falls
-
-
-def guard_step_ps(t, gclk, cmpck, vdd):
-    """Largest step (ps) into or through the REGEN_SPAN after each CMPCK rise or the RETIME_SPAN
-    after each GCLK fall, at the simulator's own time points."""
-    regen = m.largest_step_after(t, m.crossings(t, cmpck, vdd / 2, rising=True), REGEN_SPAN)
-    retime = m.largest_step_after(t, m.crossings(t, gclk, vdd / 2, rising=False), RETIME_SPAN)
-    return 1e12 * max(regen, retime)
 
 
 def dc_figures(t, cols, vdd, vin_fs):
@@ -133,8 +118,6 @@ def main(argv):
             figures = power_up_figures(t, cols, vdd, vin_fs, t_pin, pin["vdd"])
         else:
             figures = dc_figures(t, cols, vdd, vin_fs) if argv[1] == "dc" else sine_figures(t, cols, vdd, tone_bin)
-        t_s, steps = m.read_columns(Path(folder, "steps.txt"), ["gclk", "cmpck"])
-        figures["guard_step_ps"] = guard_step_ps(t_s, steps["gclk"], steps["cmpck"], vdd)
     except (m.MeasureError, OSError, ValueError) as err:
         sys.exit(f"loop_figures: {err}")
     m.print_figures(figures)

@@ -46,27 +46,6 @@ def crossings(t, v, level, rising=True):
     return t[idx] + (level - v0) / (v1 - v0) * (t[idx + 1] - t[idx])
 
 
-def largest_step_after(t, edges, span):
-    """The largest step between consecutive time points of a transient that overlaps [e, e + span]
-    for any edge time e: the steps into and through the interval after each edge.
-
-    t: the simulator's accepted time points (increasing); edges: at least one time inside t.
-    """
-    t, edges = np.asarray(t, float), np.asarray(edges, float)
-    if t.ndim != 1 or t.size < 2 or np.any(np.diff(t) <= 0):
-        raise MeasureError("largest_step_after needs increasing time points, two or more")
-    if edges.size == 0:
-        raise MeasureError("no edge to measure the steps after")
-    if span <= 0:
-        raise MeasureError("the span after an edge must be positive")
-    if edges.min() < t[0] or edges.max() > t[-1]:
-        raise MeasureError("an edge lies outside the record")
-    steps = np.diff(t)
-    first = np.searchsorted(t, edges, side="right") - 1           # the step that holds the edge
-    last = np.searchsorted(t, edges + span, side="left")          # the steps that start before e + span
-    return float(max(steps[a:max(b, a + 1)].max() for a, b in zip(np.minimum(first, steps.size - 1), last)))
-
-
 def sample(t, v, at):
     """v at the times `at`, by linear interpolation; every time must lie inside the record."""
     t, v, at = np.asarray(t, float), np.asarray(v, float), np.asarray(at, float)

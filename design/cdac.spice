@@ -38,11 +38,7 @@
 *
 * Drivers: every switch gate is driven by a kit cell (sg13g2_stdcell, VDD supply), but the top-plate
 * switches', which their bootstrap circuits drive from kit-cell signals (TRKB, TRKT, RS). Reference
-* switches: PMOS from VREF (1.0 V, gate at 0: 1.0 V of drive), NMOS to VSS (gate at VDD). The SAR
-* groups' reference switches are series pairs (RS or RSB, and SU/SD through a kit buffer) and the
-* n-side C_ESW drivers NANDs of RSB and B between VREF and VSS: no logic gate stands between the
-* control and the switch, and the cdac holds 162 MOSFETs in place of 212 (the loop decks' cost a
-* cycle, doc/failures/loop-sim-speed.md).
+* switches: PMOS from VREF (1.0 V, gate at 0: 1.0 V of drive), NMOS to VSS (gate at VDD).
 
 .subckt cdac VDD VSS VREF VINP VINN VLP VLN TRK B3 B2 B1 B0 SU2 SD2 SU1 SD1 SU0 SD0 TOPP TOPN BPD
 
@@ -60,13 +56,9 @@ XITG TGP T1 VDD VSS sg13g2_inv_4
 * RS (reference switches enabled) = not (TRK or T1): RS rises after T1 has fallen, later than the
 * transmission gates open (T1 through buf_4): break before make at TRK fall; RS falls as soon as TRK
 * rises, and the gates close only after T1 has risen: break before make at TRK rise.
-* RS drives four kit-gate inputs, RSB's inverter, the NMOS halves of the SAR groups' series
-* switches and the fixed parts' NMOS switches (about 40 fF): buf_8.
+* RS drives 14 kit-gate inputs and the fixed parts' NMOS switches (about 40 fF): buf_8.
 XNRS RS0 TRK T1 VDD VSS sg13g2_nor2_2
 XBRS RS RS0 VDD VSS sg13g2_buf_8
-* RSB = not RS, one inverter after RS: the gate of the VREF-side PMOS of the SAR groups' series
-* reference switches (2 x 14 um of PMOS gate, about 30 fF: inv_4) and of the n-side C_ESW gates.
-XIRS RSB RS VDD VSS sg13g2_inv_4
 * BPD: RS through three kit buffers (buf_1, buf_1, buf_2): it follows the bottom-plate drivers (one
 * kit gate after RS, then the switch, tau < 40 ps) and rises once the bottom plates have moved; it
 * falls with TRK (RS falls as soon as TRK rises).
@@ -88,14 +80,11 @@ CwTOPP TOPP VSS 10f
 XCP2 TOPP BP2 cap_cmim w=5.111u l=5.111u
 XTNP2 BP2 TGN VLP VSS sg13_lv_nmos w=1u l=0.13u
 XTPP2 BP2 TGP VLP VDD sg13_lv_pmos w=2u l=0.13u
-* SD2 through a kit buf_2; the reference switches as series pairs with no gate between:
-* PMOS from VREF on while RS (RSB low) and not SD2, NMOS to VSS on while RS and SD2. Each
-* half twice the width of the single switch of the same R_on (PMOS 8 um, NMOS 2.4 um).
-XBSP2 SP2 SD2 VDD VSS sg13g2_buf_2
-XSPP2 BP2 SP2 MPP2 VDD sg13_lv_pmos w=8u l=0.13u
-XSQP2 MPP2 RSB VREF VDD sg13_lv_pmos w=8u l=0.13u
-XSNP2 BP2 SP2 MNP2 VSS sg13_lv_nmos w=2.4u l=0.13u
-XSMP2 MNP2 RS VSS VSS sg13_lv_nmos w=2.4u l=0.13u
+* PMOS to VREF on while RS and not SD2: nand2b (Y = !(!A_N & B)); NMOS to VSS on while RS and SD2
+XGPP2 GPP2 SD2 RS VDD VSS sg13g2_nand2b_1
+XGNP2 GNP2 RS SD2 VDD VSS sg13g2_and2_1
+XSPP2 BP2 GPP2 VREF VDD sg13_lv_pmos w=4u l=0.13u
+XSNP2 BP2 GNP2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
 * C_S group 1: 2 C_u = 20 fF (cap_cmim 3.599 um square: 1.5 fF/um2 x 3.599^2 + 0.16 x 3.599 = 20 fF).
 * Track: on V_L through a transmission gate (NMOS 0.5 um, PMOS 1 um, a few kOhm against 11 ns).
@@ -104,14 +93,11 @@ XSMP2 MNP2 RS VSS VSS sg13_lv_nmos w=2.4u l=0.13u
 XCP1 TOPP BP1 cap_cmim w=3.599u l=3.599u
 XTNP1 BP1 TGN VLP VSS sg13_lv_nmos w=0.5u l=0.13u
 XTPP1 BP1 TGP VLP VDD sg13_lv_pmos w=1u l=0.13u
-* SD1 through a kit buf_2; the reference switches as series pairs with no gate between:
-* PMOS from VREF on while RS (RSB low) and not SD1, NMOS to VSS on while RS and SD1. Each
-* half twice the width of the single switch of the same R_on (PMOS 4 um, NMOS 1.2 um).
-XBSP1 SP1 SD1 VDD VSS sg13g2_buf_2
-XSPP1 BP1 SP1 MPP1 VDD sg13_lv_pmos w=4u l=0.13u
-XSQP1 MPP1 RSB VREF VDD sg13_lv_pmos w=4u l=0.13u
-XSNP1 BP1 SP1 MNP1 VSS sg13_lv_nmos w=1.2u l=0.13u
-XSMP1 MNP1 RS VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+* PMOS to VREF on while RS and not SD1: nand2b (Y = !(!A_N & B)); NMOS to VSS on while RS and SD1
+XGPP1 GPP1 SD1 RS VDD VSS sg13g2_nand2b_1
+XGNP1 GNP1 RS SD1 VDD VSS sg13g2_and2_1
+XSPP1 BP1 GPP1 VREF VDD sg13_lv_pmos w=2u l=0.13u
+XSNP1 BP1 GNP1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * C_S group 0: 1 C_u = 10 fF (cap_cmim 2.529 um square: 1.5 fF/um2 x 2.529^2 + 0.16 x 2.529 = 10 fF).
 * Track: on V_L through a transmission gate (NMOS 0.3 um, PMOS 0.6 um, a few kOhm against 11 ns).
@@ -120,14 +106,11 @@ XSMP1 MNP1 RS VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XCP0 TOPP BP0 cap_cmim w=2.529u l=2.529u
 XTNP0 BP0 TGN VLP VSS sg13_lv_nmos w=0.3u l=0.13u
 XTPP0 BP0 TGP VLP VDD sg13_lv_pmos w=0.6u l=0.13u
-* SD0 through a kit buf_1; the reference switches as series pairs with no gate between:
-* PMOS from VREF on while RS (RSB low) and not SD0, NMOS to VSS on while RS and SD0. Each
-* half twice the width of the single switch of the same R_on (PMOS 2 um, NMOS 0.6 um).
-XBSP0 SP0 SD0 VDD VSS sg13g2_buf_1
-XSPP0 BP0 SP0 MPP0 VDD sg13_lv_pmos w=2u l=0.13u
-XSQP0 MPP0 RSB VREF VDD sg13_lv_pmos w=2u l=0.13u
-XSNP0 BP0 SP0 MNP0 VSS sg13_lv_nmos w=0.6u l=0.13u
-XSMP0 MNP0 RS VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* PMOS to VREF on while RS and not SD0: nand2b (Y = !(!A_N & B)); NMOS to VSS on while RS and SD0
+XGPP0 GPP0 SD0 RS VDD VSS sg13g2_nand2b_1
+XGNP0 GNP0 RS SD0 VDD VSS sg13g2_and2_1
+XSPP0 BP0 GPP0 VREF VDD sg13_lv_pmos w=1u l=0.13u
+XSNP0 BP0 GNP0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * C_S fixed part: 18.75 - 7 = 11.75 C_u = 117.5 fF (cap_cmim 8.797 um square). Track: V_L through a
 * transmission gate (NMOS 3 um, PMOS 6 um); convert: VSS (NMOS 3 um, about 0.5 kOhm x 117.5 fF = 60 ps
@@ -187,14 +170,11 @@ CwTOPN TOPN VSS 10f
 XCN2 TOPN BN2 cap_cmim w=5.111u l=5.111u
 XTNN2 BN2 TGN VLN VSS sg13_lv_nmos w=1u l=0.13u
 XTPN2 BN2 TGP VLN VDD sg13_lv_pmos w=2u l=0.13u
-* SU2 through a kit buf_2; the reference switches as series pairs with no gate between:
-* PMOS from VREF on while RS (RSB low) and not SU2, NMOS to VSS on while RS and SU2. Each
-* half twice the width of the single switch of the same R_on (PMOS 8 um, NMOS 2.4 um).
-XBSN2 SN2 SU2 VDD VSS sg13g2_buf_2
-XSPN2 BN2 SN2 MPN2 VDD sg13_lv_pmos w=8u l=0.13u
-XSQN2 MPN2 RSB VREF VDD sg13_lv_pmos w=8u l=0.13u
-XSNN2 BN2 SN2 MNN2 VSS sg13_lv_nmos w=2.4u l=0.13u
-XSMN2 MNN2 RS VSS VSS sg13_lv_nmos w=2.4u l=0.13u
+* PMOS to VREF on while RS and not SU2: nand2b (Y = !(!A_N & B)); NMOS to VSS on while RS and SU2
+XGPN2 GPN2 SU2 RS VDD VSS sg13g2_nand2b_1
+XGNN2 GNN2 RS SU2 VDD VSS sg13g2_and2_1
+XSPN2 BN2 GPN2 VREF VDD sg13_lv_pmos w=4u l=0.13u
+XSNN2 BN2 GNN2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
 * C_S group 1: 2 C_u = 20 fF (cap_cmim 3.599 um square: 1.5 fF/um2 x 3.599^2 + 0.16 x 3.599 = 20 fF).
 * Track: on V_L through a transmission gate (NMOS 0.5 um, PMOS 1 um, a few kOhm against 11 ns).
@@ -203,14 +183,11 @@ XSMN2 MNN2 RS VSS VSS sg13_lv_nmos w=2.4u l=0.13u
 XCN1 TOPN BN1 cap_cmim w=3.599u l=3.599u
 XTNN1 BN1 TGN VLN VSS sg13_lv_nmos w=0.5u l=0.13u
 XTPN1 BN1 TGP VLN VDD sg13_lv_pmos w=1u l=0.13u
-* SU1 through a kit buf_2; the reference switches as series pairs with no gate between:
-* PMOS from VREF on while RS (RSB low) and not SU1, NMOS to VSS on while RS and SU1. Each
-* half twice the width of the single switch of the same R_on (PMOS 4 um, NMOS 1.2 um).
-XBSN1 SN1 SU1 VDD VSS sg13g2_buf_2
-XSPN1 BN1 SN1 MPN1 VDD sg13_lv_pmos w=4u l=0.13u
-XSQN1 MPN1 RSB VREF VDD sg13_lv_pmos w=4u l=0.13u
-XSNN1 BN1 SN1 MNN1 VSS sg13_lv_nmos w=1.2u l=0.13u
-XSMN1 MNN1 RS VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+* PMOS to VREF on while RS and not SU1: nand2b (Y = !(!A_N & B)); NMOS to VSS on while RS and SU1
+XGPN1 GPN1 SU1 RS VDD VSS sg13g2_nand2b_1
+XGNN1 GNN1 RS SU1 VDD VSS sg13g2_and2_1
+XSPN1 BN1 GPN1 VREF VDD sg13_lv_pmos w=2u l=0.13u
+XSNN1 BN1 GNN1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * C_S group 0: 1 C_u = 10 fF (cap_cmim 2.529 um square: 1.5 fF/um2 x 2.529^2 + 0.16 x 2.529 = 10 fF).
 * Track: on V_L through a transmission gate (NMOS 0.3 um, PMOS 0.6 um, a few kOhm against 11 ns).
@@ -219,14 +196,11 @@ XSMN1 MNN1 RS VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XCN0 TOPN BN0 cap_cmim w=2.529u l=2.529u
 XTNN0 BN0 TGN VLN VSS sg13_lv_nmos w=0.3u l=0.13u
 XTPN0 BN0 TGP VLN VDD sg13_lv_pmos w=0.6u l=0.13u
-* SU0 through a kit buf_1; the reference switches as series pairs with no gate between:
-* PMOS from VREF on while RS (RSB low) and not SU0, NMOS to VSS on while RS and SU0. Each
-* half twice the width of the single switch of the same R_on (PMOS 2 um, NMOS 0.6 um).
-XBSN0 SN0 SU0 VDD VSS sg13g2_buf_1
-XSPN0 BN0 SN0 MPN0 VDD sg13_lv_pmos w=2u l=0.13u
-XSQN0 MPN0 RSB VREF VDD sg13_lv_pmos w=2u l=0.13u
-XSNN0 BN0 SN0 MNN0 VSS sg13_lv_nmos w=0.6u l=0.13u
-XSMN0 MNN0 RS VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* PMOS to VREF on while RS and not SU0: nand2b (Y = !(!A_N & B)); NMOS to VSS on while RS and SU0
+XGPN0 GPN0 SU0 RS VDD VSS sg13g2_nand2b_1
+XGNN0 GNN0 RS SU0 VDD VSS sg13g2_and2_1
+XSPN0 BN0 GPN0 VREF VDD sg13_lv_pmos w=1u l=0.13u
+XSNN0 BN0 GNN0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * C_S fixed part: 18.75 - 7 = 11.75 C_u = 117.5 fF (cap_cmim 8.797 um square). Track: V_L through a
 * transmission gate (NMOS 3 um, PMOS 6 um); convert: VSS (NMOS 3 um, about 0.5 kOhm x 117.5 fF = 60 ps
@@ -237,40 +211,36 @@ XTPNF BNF TGP VLN VDD sg13_lv_pmos w=6u l=0.13u
 XSNNF BNF RS VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 * C_ESW bit 3: 8 C_e = 39.2 fF (cap_cmim 5.059 um square). Track: VSS for B3 = 1, VREF for 0
-* (the complement); convert: VREF. A NAND of RSB and B3 between VREF and VSS: PMOS in
-* parallel (2 um each, either alone as the single PMOS), NMOS in series (1.2 um each).
+* (the complement); convert: VREF. Inverter input high only in track with B3 = 1:
+* nor2b(A = RS, B_N = B3) = !RS & B3.
+XGEN3 GEN3 RS B3 VDD VSS sg13g2_nor2b_1
 XEN3 TOPN EN3 cap_cmim w=5.059u l=5.059u
-XEPN3 EN3 RSB VREF VDD sg13_lv_pmos w=2u l=0.13u
-XEPM3 EN3 B3 VREF VDD sg13_lv_pmos w=2u l=0.13u
-XENN3 EN3 B3 MEN3 VSS sg13_lv_nmos w=1.2u l=0.13u
-XENM3 MEN3 RSB VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XEPN3 EN3 GEN3 VREF VDD sg13_lv_pmos w=2u l=0.13u
+XENN3 EN3 GEN3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * C_ESW bit 2: 4 C_e = 19.6 fF (cap_cmim 3.562 um square). Track: VSS for B2 = 1, VREF for 0
-* (the complement); convert: VREF. A NAND of RSB and B2 between VREF and VSS: PMOS in
-* parallel (1 um each, either alone as the single PMOS), NMOS in series (0.6 um each).
+* (the complement); convert: VREF. Inverter input high only in track with B2 = 1:
+* nor2b(A = RS, B_N = B2) = !RS & B2.
+XGEN2 GEN2 RS B2 VDD VSS sg13g2_nor2b_1
 XEN2 TOPN EN2 cap_cmim w=3.562u l=3.562u
-XEPN2 EN2 RSB VREF VDD sg13_lv_pmos w=1u l=0.13u
-XEPM2 EN2 B2 VREF VDD sg13_lv_pmos w=1u l=0.13u
-XENN2 EN2 B2 MEN2 VSS sg13_lv_nmos w=0.6u l=0.13u
-XENM2 MEN2 RSB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XEPN2 EN2 GEN2 VREF VDD sg13_lv_pmos w=1u l=0.13u
+XENN2 EN2 GEN2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * C_ESW bit 1: 2 C_e = 9.8 fF (cap_cmim 2.503 um square). Track: VSS for B1 = 1, VREF for 0
-* (the complement); convert: VREF. A NAND of RSB and B1 between VREF and VSS: PMOS in
-* parallel (0.5 um each, either alone as the single PMOS), NMOS in series (0.6 um each).
+* (the complement); convert: VREF. Inverter input high only in track with B1 = 1:
+* nor2b(A = RS, B_N = B1) = !RS & B1.
+XGEN1 GEN1 RS B1 VDD VSS sg13g2_nor2b_1
 XEN1 TOPN EN1 cap_cmim w=2.503u l=2.503u
-XEPN1 EN1 RSB VREF VDD sg13_lv_pmos w=0.5u l=0.13u
-XEPM1 EN1 B1 VREF VDD sg13_lv_pmos w=0.5u l=0.13u
-XENN1 EN1 B1 MEN1 VSS sg13_lv_nmos w=0.6u l=0.13u
-XENM1 MEN1 RSB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XEPN1 EN1 GEN1 VREF VDD sg13_lv_pmos w=0.5u l=0.13u
+XENN1 EN1 GEN1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * C_ESW bit 0: 1 C_e = 4.9 fF (cap_cmim 1.755 um square). Track: VSS for B0 = 1, VREF for 0
-* (the complement); convert: VREF. A NAND of RSB and B0 between VREF and VSS: PMOS in
-* parallel (0.5 um each, either alone as the single PMOS), NMOS in series (0.6 um each).
+* (the complement); convert: VREF. Inverter input high only in track with B0 = 1:
+* nor2b(A = RS, B_N = B0) = !RS & B0.
+XGEN0 GEN0 RS B0 VDD VSS sg13g2_nor2b_1
 XEN0 TOPN EN0 cap_cmim w=1.755u l=1.755u
-XEPN0 EN0 RSB VREF VDD sg13_lv_pmos w=0.5u l=0.13u
-XEPM0 EN0 B0 VREF VDD sg13_lv_pmos w=0.5u l=0.13u
-XENN0 EN0 B0 MEN0 VSS sg13_lv_nmos w=0.6u l=0.13u
-XENM0 MEN0 RSB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XEPN0 EN0 GEN0 VREF VDD sg13_lv_pmos w=0.5u l=0.13u
+XENN0 EN0 GEN0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * C_ELDC fixed part to VSS: C_top - C_S - C_ESW - comparator - switch - wire
 *   = 371.25 - 187.5 - 73.5 - 11.5 - 3 - 10 = 85.75 fF (cap_cmim 7.508 um square)

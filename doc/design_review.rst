@@ -100,18 +100,12 @@ model's (``sndr_model``, not built) and ``make dc-sweep`` (run outside CI, all 1
        2 of 9 ``loop_dc`` runs, ``loop_sine`` (cycle 428 of 560), ``power`` and ``sarq`` (tt,
        ss_cold) stopped the same way.
      - no figure (the binding loop rows)
-     - A step bound in every long deck: a step of 70-200 ps into the latch's regeneration (time
-       constant about 20 ps) let ngspice 45's Newton iterate diverge
-       (``doc/failures/loop-timestep.md``). First a fixed 50 ps maximum step; now
-       ``benches/include/step_guard.spice``, which holds the step near 50 ps or below from each SAR
-       half-cycle's start through the last decision and after each clock fall, and leaves it free
-       where every latch is in reset (``doc/failures/loop-sim-speed.md``). The benches' supply
-       network damped at its one place, ``benches/include/supply_net.spice``
-       (``doc/failures/power-timestep.md``).
-     - The step guard in every long deck; ``loop_dc``, ``loop_sine`` and ``power_up`` print
-       ``guard_step_ps``, the largest step within 400 ps after a CMPCK rise or 500 ps after a GCLK
-       fall; every CI run finishes; ``make dc-sweep`` (``loop_dc`` at tt at 18 inputs, -0.85 to
-       +0.85 FS, with the fixed 50 ps bound: 18 of 18 finished, ``doc/dc_sweep.md``).
+     - A 50 ps maximum time step in every long deck: a step of 200 ps or more into the latch's
+       regeneration (time constant about 20 ps) let ngspice 45's Newton iterate diverge
+       (``doc/failures/loop-timestep.md``); the benches' supply network damped at its one place,
+       ``benches/include/supply_net.spice`` (``doc/failures/power-timestep.md``).
+     - The 50 ps step bound in every long deck; every CI run finishes; ``make dc-sweep`` (``loop_dc``
+       at tt at 18 inputs, -0.85 to +0.85 FS, recorded in ``doc/dc_sweep.md``: 18 of 18 finished).
    * - T2 the SNDR on transistors misses: a flat, unshaped floor in band
      - ``loop_sine`` at tt with the 50 ps bound: 55.3 dB against 64; a flat in-band floor near -67
        dBc a bin from the RDAC's dynamic error: the switch gates cross 266-367 ps after the gated

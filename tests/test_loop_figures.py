@@ -116,37 +116,4 @@ def test_power_up_missing_supply_file_fails(tmp_path, monkeypatch):
         lf.main(["loop_figures", "power_up"])
     assert "power_up_vdd.txt" in str(stop.value)
     np.savetxt(tmp_path / "power_up_vdd.txt", np.column_stack(pin_ramp(t)))
-    with pytest.raises(SystemExit) as stop:
-        lf.main(["loop_figures", "power_up"])
-    assert "steps.txt" in str(stop.value)          # the time points of the step guard are missing
-    ts, gclk, cmpck = step_waves()
-    np.savetxt(tmp_path / "steps.txt", np.column_stack([ts, gclk, ts, cmpck]))
-    lf.main(["loop_figures", "power_up"])          # with both files it prints its figures
-
-
-def step_waves():
-    """Two cycles at steps of 40 ps; CMPCK rises at 1.0 and 26.0 ns, GCLK falls at 12.5 and 37.5 ns."""
-    ts = np.arange(0, 50e-9, 40e-12)
-    gclk = np.where((ts % PERIOD) < PERIOD / 2, VDD, 0.0)
-    cmpck = np.where(((ts % PERIOD) > 1e-9) & ((ts % PERIOD) < 2e-9), VDD, 0.0)
-    return ts, gclk, cmpck
-
-
-def drop(ts, at, width):
-    """The time points without those in (at, at + width): one step of width or more there."""
-    return ts[(ts <= at) | (ts >= at + width)]
-
-
-def test_guard_step_known_answer():
-    ts, gclk, cmpck = step_waves()
-    assert lf.guard_step_ps(ts, gclk, cmpck, VDD) == pytest.approx(40.0, abs=0.5)
-    # a 120 ps step 200 ps after a CMPCK rise or 420 ps after a GCLK fall counts; 600 ps or 1.1 ns after does not
-    for at, found in ((26.2e-9, 120.0), (26.6e-9, 40.0), (12.92e-9, 120.0), (13.6e-9, 40.0)):
-        keep = np.isin(ts, drop(ts, at, 100e-12))
-        assert lf.guard_step_ps(ts[keep], gclk[keep], cmpck[keep], VDD) == pytest.approx(found, abs=0.5), at
-
-
-def test_guard_step_needs_edges():
-    ts, gclk, cmpck = step_waves()
-    with pytest.raises(m.MeasureError):
-        lf.guard_step_ps(ts, gclk, np.zeros_like(ts), VDD)
+    lf.main(["loop_figures", "power_up"])          # with the file it prints its figures

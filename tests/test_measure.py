@@ -144,22 +144,3 @@ def test_read_columns(tmp_path):
 def test_figure_lines_formats_floats_and_integers():
     assert m.figure_lines({"a": 1.23456789, "b": 7, "c": -0.5e-7}) == ["a = 1.23457", "b = 7", "c = -5e-08"]
     assert m.figure_lines({}) == []
-
-
-def test_largest_step_after_known_answer():
-    # steps of 10, one of 30 starting at 100 and one of 50 starting at 300
-    t = np.concatenate([np.arange(0, 100, 10.0), [100.0, 130.0], np.arange(140, 300, 10.0), [300.0, 350.0], [360.0]])
-    assert m.largest_step_after(t, [95.0], 20.0) == pytest.approx(30.0)     # the step into the interval counts
-    assert m.largest_step_after(t, [115.0], 5.0) == pytest.approx(30.0)     # the step that holds the edge counts
-    assert m.largest_step_after(t, [150.0], 20.0) == pytest.approx(10.0)    # a large step outside does not
-    assert m.largest_step_after(t, [85.0], 10.0) == pytest.approx(10.0)     # an interval that ends at 95
-    # the worst of two edges, in both orders
-    assert m.largest_step_after(t, [150.0, 310.0], 5.0) == pytest.approx(50.0)
-    assert m.largest_step_after(t, [310.0, 150.0], 5.0) == pytest.approx(50.0)
-
-
-@pytest.mark.parametrize("t,edges,span", [([0.0, 1.0, 2.0], [], 1.0), ([0.0, 1.0, 1.0], [0.5], 1.0),
-                                           ([0.0], [0.0], 1.0), ([0.0, 1.0], [2.0], 1.0), ([0.0, 1.0], [0.5], 0.0)])
-def test_largest_step_after_refuses(t, edges, span):
-    with pytest.raises(m.MeasureError):
-        m.largest_step_after(t, edges, span)

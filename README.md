@@ -44,8 +44,15 @@ All figures below are **schematic** (every block as transistors, no layout drawn
 verification of 2026-12-20 (`.ci/run` on a clean clone of commit ffb7c50, HOME empty, CI=true,
 ngspice 45, `signoff run -j 8`, 82 minutes, SIGNOFF OPEN), unless a line says otherwise. The full
 table of every run is `doc/results.md` (generated from that run's spec/values.csv). Rows still open,
-with their reasons: `signoff/pending`. The commits after that run change documents, comments and
-signoff/pending only.
+with their reasons: `signoff/pending`.
+
+Since that run one bench changed: power averages cycles 49-80 in place of 49-112 (0.720 mW at tt
+with the withdrawn CDAC drive below, `signoff sim`, 2026-12-21). Two attempts at the cost of a loop
+cycle were run and withdrawn, both in the CI verification of commit dcbba48 (`.ci/run` on a clean
+clone, a slower machine, 102 minutes of `signoff run`, SIGNOFF OPEN): a leaner CDAC switch drive
+(loop_sine 52.55 dB, doc/failures/cdac-series-switches.md) and a step bound only where a latch
+regenerates (doc/failures/loop-step-guard.md). The design is that of commit ffb7c50 again; no CI
+has run this commit. The table below is still that of commit ffb7c50's run.
 
 | row (limit) | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|
@@ -87,6 +94,11 @@ Run times and the cost of a cycle (wall time with 8 runs side by side; `scripts/
 | overload (140 cycles), power_up (10 us ramp + 100 cycles) | 1 each | 15; 38 minutes | 6.0 s (overload) |
 | power (kit-cell logic, 112 cycles), pd (kit-cell logic, 2.2 us) | 1 each | 55; 27 minutes | 28.0; 18.0 s |
 | sarq (kit-cell logic, 70 conversions, ss_cold) | 1 | 27 minutes | 22.3 s |
+
+The CI verification of commit dcbba48 (the two withdrawn attempts) ran on a slower machine (4.8 ms
+of wall time a Newton iteration against about 3.5 ms): loop_dc 33-38 minutes (6.8-7.8 s a cycle,
+about 1480 Newton iterations a cycle at tt), loop_sine 69, power 49 (80 cycles), sarq 44, pd 20,
+power_up 19, overload 18; `signoff run` 102 minutes.
 
 Before (the CI run of 2026-12-19, the first cut, no step bound, 12 runs side by side): each loop_dc
 run 62-67 minutes, about 13 s of wall time a cycle, and the whole `signoff run` 82 minutes with the

@@ -84,37 +84,18 @@ loop_sine's SNDR with these settings, 62.3 dB, lies 1.4 dB from the 63.7 dB of r
   82 minutes; loop_dc runs 25-27 minutes (5.2-5.5 s a cycle), loop_sine 57 from minute 26, power
   55, pd 27, every long run finished.
 
-## 2026-12-20, night: the step bound only where a latch can regenerate; a leaner CDAC drive
+## 2026-12-20, night: two attempts withdrawn; power over 32 cycles
 
-- Where the points went with the fixed 50 ps bound (`loop_dc` at tt, +0.5 FS, cycles 41-80, the
-  simulator's own time points written before linearize): 551 points a cycle, every step at 50 ps:
-  136 in the first 5 ns after CLK rises (the conversion), 153 in the rest of the SAR half-cycle
-  after the fourth decision, 52 in the 2 ns after CLK falls and 210 in track. With no bound the
-  track's steps are 500 ps (the tran step): the bound made about 300 of the 551 points, in phases
-  where every latch is in reset.
-- benches/include/step_guard.spice holds the step at or below about 50 ps only from the start of
-  each SAR half-cycle until the comparator's last decision (GCLK high, BPD low or CMPCK or RDY high,
-  with a hold of about 0.8 ns) and about 1 ns after GCLK falls (the RDAC's retiming latches), and
-  never while PD is high. It bounds the step through ngspice's own truncation-error control: two
-  bench-only sources, 1 V plus 0.5 V sin and cos(2 pi fsg t) gated by that window, on 1 pF each.
-  Records of the steps (first 0.7 us, 24 cycles, `signoff sim` at tt): loop_dc with fsg 2.75 GHz,
-  at most 43.0 ps within 400 ps after each CMPCK rise and 42.0 ps within 500 ps after each clock
-  fall, 327 points a cycle; power (logic as kit cells, reltol 1e-3, trtol 7) with fsg 3.6 GHz, at
-  most 40.7 and 40.0 ps. A first form without the hold let the window drop between BPD's rise and
-  CMPCK's (0.3 ns with the logic as kit cells) and took steps of 58 ps into a decision: the hold
-  came from that record. The codes of loop_dc at tt, +0.5 FS with the window (no hold, 1 GHz) and
-  with the fixed bound were the same in cycles 1-46 of 79.
-- Newton iterations over the same 0.7 us: 41,342 with the fixed bound, 36,395 with the guard
-  (-12 %), 34,980 with the guard and the leaner CDAC below (-15 %); power with the logic as kit
-  cells 56,964 and 52,728 (-7 %): there the conversion lasts until about 6.4 ns and the window
-  covers 7.5 ns of each SAR half-cycle. The points fall more than the iterations (-34 %): the steps
-  of 500 ps in track need more iterations each, and inside the window the step control keeps
-  30-43 ps where the fixed bound kept 50.
-- cdac: the SAR groups' reference switches as series pairs (PMOS gated by RSB and the buffered
-  SU/SD, NMOS by RS and SU/SD, each half twice the width), in place of a nand2b and an and2 for
-  each switch pair, and the n-side C_ESW drivers as NANDs of RSB and B between VREF and VSS, in
-  place of a nor2b and a VREF/VSS inverter: 212 MOSFETs to 162, 449 to 399 in loop_dc. cdac_step
-  at tt: beta 0.97398 against 0.97384, the ELD step -13.188 mV against -13.203 mV, BPD 0.447 ns
-  against 0.457 ns; top_settle at ss_cold 0.045 mV.
+- A leaner CDAC switch drive (212 to 162 MOSFETs): 11 % less wall time a Newton iteration, but
+  loop_sine at tt fell to 52.55 dB (doc/failures/cdac-series-switches.md): withdrawn.
+- A step bound only where a latch regenerates: points a loop cycle about 550 to 330, Newton
+  iterations only about 1530 to 1480 (doc/failures/loop-step-guard.md): withdrawn.
 - power: the mean over cycles 49-80 in place of 49-112 (0.72 mW over 49-112 in the CI verification
-  of commit ffb7c50, against 4.5 mW asked): 80 cycles in place of 112.
+  of commit ffb7c50, against 4.5 mW asked): 80 cycles in place of 112; 0.720 mW over 49-80 with the
+  leaner CDAC (`signoff sim` at tt, 2026-12-21).
+- The machine of this record is slower than the one of the CI verification of commit ffb7c50: the
+  deck of commit e5ea255 (`loop_dc` at tt) took 4.9 ms of wall time a Newton iteration with 6-8
+  runs side by side, against about 3.5 ms there. The CI verification of commit dcbba48 (both
+  attempts) took 102 minutes of `signoff run` on it: loop_dc 33-38 minutes (6.8-7.8 s a cycle),
+  loop_sine 69, power 49, sarq 44, pd 20, power_up 19, overload 18. The Newton iterations a cycle
+  are the figure that compares across machines.
