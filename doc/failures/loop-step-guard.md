@@ -16,13 +16,14 @@ to 1480 (about 3.6 iterations a point in place of 2.8: the long steps in track n
 inside the window the step control kept 30-43 ps where the fixed bound kept 50). With the logic as
 kit cells (power) the window covers 7.5 ns of each SAR half-cycle and the iterations fell 7 %.
 loop_sine in that CI run gave 52.7 dB, but that commit also carried the leaner CDAC, which gives
-52.55 dB with the fixed bound as well (doc/failures/cdac-series-switches.md); a run of the guard
-with the CDAC of commit ffb7c50 did not finish before this record was written.
+52.55 dB with the fixed bound as well (doc/failures/cdac-series-switches.md); the guard with the
+CDAC of commit ffb7c50 gave 64.11 dB (`signoff sim` at tt, 2026-12-21), against 63.94 dB with the
+fixed bound: the guard does not raise the floor.
 
 Cause: the cost of a cycle is set by the Newton iterations, and the points that the guard removed
 were the cheap ones (two iterations each at 50 ps in a quiet track phase).
 
-Fix: withdrawn; the fixed 50 ps bound stays in every long deck. A record of the step accuracy in
-track (ngspice's truncation-error tolerance for the filter's 3 pF capacitors is relative to their
-whole charge, about 1.5 pC, so reltol 2e-3 allows a few fC a step) belongs with any later bound
-that frees the track phase.
+Fix: withdrawn for the little that it saved in the loop decks; the fixed 50 ps bound stays in
+every long deck. The guard would shorten the benches that hold PD high for long (pd: 20 minutes
+in place of 27, power_up's 10 us ramp about 32,000 points in place of 200,000), but no CI has run
+it with the design of commit ffb7c50.
