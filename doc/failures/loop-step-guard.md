@@ -24,6 +24,8 @@ Cause: the cost of a cycle is set by the Newton iterations, and the points that 
 were the cheap ones (two iterations each at 50 ps in a quiet track phase).
 
 Fix: withdrawn for the little that it saved in the loop decks; the fixed 50 ps bound stays in
-every long deck. The guard would shorten the benches that hold PD high for long (pd: 20 minutes
-in place of 27, power_up's 10 us ramp about 32,000 points in place of 200,000), but no CI has run
-it with the design of commit ffb7c50.
+every long deck. The guard would shorten the benches that hold PD high for long (pd at ff_hot: 20
+minutes in the CI verification of commit dcbba48, against 35 minutes with the fixed bound on the
+same machine, `signoff sim` with eight runs side by side, both with the leaner CDAC; power_up's
+10 us ramp: about 32,000 points, against at least 200,000 at 50 ps), but no CI has run it with
+the design of commit ffb7c50.
