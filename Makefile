@@ -77,6 +77,11 @@ logic-check: logic
 #   make sim        the main job: the whole modulator on transistors at typical, loop_sine and loop_dc
 #                   at +0.5 FS side by side (build/sim/), their figures printed, the output spectrum
 #                   and the codes as build/sim/spectrum_tt.png and build/sim/dc_codes.png
+#   make deps       the Python packages that the project imports (requirements.txt); sim, test and
+#                   the sweeps install them first
+#   make sine-sweep loop_sine at tt with the tone on bins 1, 3, 7, 11 and 15, at ss_cold on bins 3
+#                   and 7 and at ff_hot on bin 3, side by side (build/sine_sweep/): doc/sine_sweep.md and
+#                   doc/img/sndr_vs_freq.png (scripts/sine_sweep.py); fails unless every run finished
 #   make dc-sweep   loop_dc at tt at 18 DC inputs, -0.85 ... +0.85 FS, 8 at a time (build/dc_sweep/):
 #                   doc/dc_sweep.md and doc/img/dc_transfer.png (scripts/dc_sweep.py,
 #                   scripts/plot_dc_transfer.py); about 20 minutes of one core a run; fails unless
@@ -88,7 +93,10 @@ logic-check: logic
 # =============================================================================================
 PYTHON ?= python3
 
-.PHONY: tables sarq-plan sim dc-sweep pytest signoff test
+.PHONY: deps tables sarq-plan sim dc-sweep sine-sweep pytest signoff test
+
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir -r requirements.txt
 
 tables:
 	$(PYTHON) scripts/gmid_tables.py tt ss_cold ff_hot
@@ -98,7 +106,7 @@ sarq-plan:
 
 SIM_DIR := build/sim
 
-sim: logic
+sim: deps logic
 	mkdir -p $(SIM_DIR)
 	signoff sim signoff/ctdsm.toml loop_dc --corner tt --at vin_fs=0.5 --out $(SIM_DIR)/loop_dc \
 	  > $(SIM_DIR)/loop_dc.log 2>&1 & \
@@ -109,17 +117,23 @@ sim: logic
 	  $$(ls -d $(SIM_DIR)/loop_dc/spec/loop_dc/tt*)
 	@echo "plots: $(SIM_DIR)/spectrum_tt.png $(SIM_DIR)/dc_codes.png"
 
+SINE_SWEEP_DIR := build/sine_sweep
+
+sine-sweep: deps logic
+	$(PYTHON) scripts/sine_sweep.py run $(SINE_SWEEP_DIR) --jobs 8
+	$(PYTHON) scripts/sine_sweep.py collect $(SINE_SWEEP_DIR)
+
 DC_SWEEP_DIR := build/dc_sweep
 
-dc-sweep: logic
+dc-sweep: deps logic
 	$(PYTHON) scripts/dc_sweep.py run $(DC_SWEEP_DIR) --jobs 8
 	$(PYTHON) scripts/dc_sweep.py collect $(DC_SWEEP_DIR); rc=$$?; \
 	$(PYTHON) scripts/plot_dc_transfer.py $(DC_SWEEP_DIR) || rc=1; test $$rc -eq 0
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: deps logic
 	@start=$$(date +%s); \
 	signoff run -j 8 signoff/ctdsm.toml > build/signoff_run.log 2>&1; rc=$$?; \
 	cat build/signoff_run.log; \

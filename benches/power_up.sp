@@ -2,7 +2,7 @@ power_up: the whole modulator on transistors through a supply ramp, PD high, the
 * Second review S3: VDD (and VREF with it) rises from 0 over 10 us with PD high; PD falls ahead of
 * the first CLK rising edge after the supply source has reached 1.08 V (the port table: PD stays high
 * until VDD is within 1.08-1.32 V), and the loop then runs as in loop_dc (DC input, the SAR logic's
-* RTL in d_cosim, the 50 ps step bound) for 100 cycles.
+* RTL in d_cosim) for 100 cycles.
 * Figures (ctdsm/loop_figures.py power_up, post): fs_run_1_80 (longest full-scale run in cycles
 * 1-80 after release), err_49_80_pct (|mean of cycles 49-80 - input| in % FS), release_cycle,
 * valid_cycle, vdd_release_v (VDD at the macro's pin when PD falls).
@@ -55,16 +55,21 @@ VCOND1 cvdd 0 {vdd}
 VCOND2 cfs 0 {vin_fs}
 * Simulator settings: those of loop_dc (KLU, reltol 2e-3, xtrtol 2, abstol 100 pA, vntol 10 uV, chgtol 0.1 fC;
 * the reasons are in benches/loop_dc.sp and doc/failures/loop-sim-speed.md).
-* Maximum time step 50 ps (the fourth tran argument), as in every long deck: the comparator's latch
-* regenerates with a time constant of about 20 ps at tt; a step of 200 ps or more into that
-* regeneration lets ngspice 45's Newton iterate diverge and the run stop with 'timestep too small'
-* (doc/failures/loop-timestep.md). 50 ps keeps six or more points through each regeneration.
+* Step bound while a comparator can decide: at most about 50 ps from 25 ns before PD falls to the
+* end, free through the ramp (PD high holds the internal clock low). The latch regenerates with a
+* time constant of about 20 ps at tt, and a step of 200 ps into it makes ngspice's Newton iterate
+* diverge and the run stop with 'timestep too small' (doc/failures/loop-timestep.md,
+* doc/failures/quiet-phase-step.md). The CLK edges 15 ns and 2.5 ns before the release cut the step
+* inside the open window, so the bound holds from there. fsg 5.2 GHz gives 44-48 ps at this deck's
+* reltol and trtol.
+.include include/step_window.spice
+XSW 0 step_window ton={tpd-25n} toff={tstop+1u} fsg=5.2g
 .options klu
 .option reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
 .control
 save v(clk) v(pd) v(d3) v(d2) v(d1) v(d0) v(valid) v(xdut.rstl) v(xdut.yp) v(xdut.yn) v(vdd) v(cvdd) v(cfs)
 set xtrtol=2
-tran 0.5n $&tstop 0 50p
+tran 0.5n $&tstop
 let cv = v(cvdd)[0]
 let cf = v(cfs)[0]
 echo "$&cv $&cf 0" > loop_conditions.txt

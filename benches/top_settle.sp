@@ -27,12 +27,9 @@ top_settle: top-plate settling at the ends of the input range after the largest 
 *             differential charge injection and any input disturbance while they open (information);
 *             hold_mv the largest of the four
 * Row top_settle: err_mv <= 4 mV. The error left by a step of D[n] - D[n-1] adds that share of the
-* step to the residual-ELD term beta (VIN - DAC(D[n-1])); 4 mV is 1 % of the largest step (15 C_e:
-* 396 mV differential at the top plate), the width of cdac_step's beta window (0.97-0.99), and 0.15
-* of the SAR LSB at the top plate (53.3 mV x C_S / C_top = 26.9 mV).
-* Schematic, 2026-12-20, working tree: err_mv 0.068 / 0.0012 / 0.0027 mV at ss_cold / tt / ff_hot with
-* the bootstrapped switch (hold_mv 3.1 / 3.0 / 3.7); with the earlier plain NMOS 84.3 / 0.004 / 0.002
-* (doc/failures/cdac-top-switch.md).
+* step to the residual-ELD term beta (VIN - DAC(D[n-1])); 4 mV is 0.85 % of the largest step (15 C_e:
+* 469 mV differential at the top plate) and 0.18 of the SAR LSB at the top plate (53.3 mV x C_S /
+* C_top = 22.0 mV).
 
 VDD vdd 0 {vdd}
 VSS vss 0 0

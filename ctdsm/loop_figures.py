@@ -1,7 +1,7 @@
 """Figures of the loop benches, from the waveforms that the deck wrote in $SIGNOFF_DIR.
 
     python3 -m ctdsm.loop_figures dc     loop_dc: DC tracking and wake-up (cycles from PD release)
-    python3 -m ctdsm.loop_figures sine   loop_sine: in-band SNDR of the -3 dBFS tone
+    python3 -m ctdsm.loop_figures sine   loop_sine: in-band SNDR of the -3 dBFS tone, and its spread
     python3 -m ctdsm.loop_figures power_up   power_up: wake-up after a supply ramp (PD high)
 
 The deck writes loop.txt (wrdata of the vectors in COLUMNS, linearized) and its conditions in
@@ -19,6 +19,7 @@ from . import measure as m
 COLUMNS = ["clk", "pd", "d3", "d2", "d1", "d0", "valid", "rstl", "vlp", "vln"]
 N_SINE = 512
 BAND_BINS = 16          # 1.25 MHz at 40 MS/s and 512 points: 78.125 kHz a bin
+SINE_OFFSETS = 8        # record starts for the SNDR's spread
 
 
 def load(folder):
@@ -76,12 +77,21 @@ def dc_figures(t, cols, vdd, vin_fs):
 
 
 def sine_figures(t, cols, vdd, tone_bin):
+    """loop_sine: SNDR of the record from first_cycle, and its spread with the record moved 0..7 cycles earlier."""
     codes, valid, rstl, edges = per_cycle(t, cols, vdd)
     first = m.first_valid_cycle(valid)
     start = max(first, 49)
-    record = m.window(codes, start, start + N_SINE - 1)
+    if start - (SINE_OFFSETS - 1) < first:
+        raise m.MeasureError(f"a record moved {SINE_OFFSETS - 1} cycles from cycle {start} would start before VALID (cycle {first})")
+
+    # SNDR at each start
+    sndr = [m.sndr_db(m.code_to_volts(m.window(codes, start - offset, start - offset + N_SINE - 1)), tone_bin, BAND_BINS)
+            for offset in range(SINE_OFFSETS)]
     return {
-        "sndr_db": m.sndr_db(m.code_to_volts(record), tone_bin, BAND_BINS),
+        "sndr_db": sndr[0],
+        "sndr_min_db": min(sndr),
+        "sndr_max_db": max(sndr),
+        "sndr_spread_db": max(sndr) - min(sndr),
         "first_cycle": start,
         "valid_cycle": first,
         "vl_peak_mv": vl_peak_mv(t, cols, edges[start - 1]),

@@ -5,11 +5,19 @@ stands for V(D) = (2 D - 15) / 15 x 0.4 V; the full-scale codes are 0 and 15; cy
 CLK period after power-down release, and its code is read at the rising edge that ends it.
 """
 import math
+import operator
 
 import numpy as np
 
 FS_PP = 0.8          # full scale, V differential peak to peak
 LEVELS = 16
+
+# SNDR bins
+HANN_BANDWIDTH = 1.5  # noise bandwidth of the periodic Hann window, bins
+TONE_SIDE_BINS = 1   # the tone's bins: k - 1 .. k + 1, the Hann main lobe
+DC_BINS = 2          # bins 0 and 1: DC through the Hann main lobe
+FILL_BINS = 2        # counted bins on each side of a left-out run that set its fill
+OFF_BIN_LIMIT = 1e-4  # bins k +- 2 against the tone (-40 dB): a tone 0.07 bin off reaches it
 
 
 class MeasureError(ValueError):
@@ -114,24 +122,99 @@ def longest_run(codes, members=(0, LEVELS - 1)):
     return best
 
 
-def sndr_db(x, tone_bin, band_bins):
-    """SNDR of a coherently sampled record: tone power over the power of bins 1..band_bins but the tone.
+def hann(n):
+    """Periodic Hann window of n points."""
+    return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(n) / n)
 
-    x is the record (volts); the tone must fall on bin tone_bin exactly (a whole number of periods in
-    the record), so no window is used and bin 0 (DC) is left out.
+
+def power_spectrum(x):
+    """One-sided power spectrum of a record through a periodic Hann window, in V^2 a bin.
+
+    The record's mean is taken out first. Bins are scaled so that white noise of variance s^2 reads
+    2 s^2 / n in each bin; a tone on bin k reads its power divided by the window's noise bandwidth
+    (1.5 bins) in bin k and a quarter of that in k - 1 and k + 1.
     """
     x = np.asarray(x, float)
-    n = x.size
-    if n < 16 or not np.all(np.isfinite(x)):
-        raise MeasureError("a record of 16 finite samples or more is needed")
-    if not (0 < tone_bin <= band_bins < n // 2):
-        raise MeasureError("need 0 < tone_bin <= band_bins < n/2")
-    spectrum = np.abs(np.fft.rfft(x - np.mean(x))) ** 2
-    signal = spectrum[tone_bin]
-    noise = spectrum[1:band_bins + 1].sum() - signal
-    if signal <= 0 or noise <= 0:
-        raise MeasureError("no signal or no noise in band")
-    return 10 * math.log10(signal / noise)
+    w = hann(x.size)
+    return 2 * np.abs(np.fft.rfft((x - x.mean()) * w)) ** 2 / (x.size * np.sum(w ** 2))
+
+
+def tone_and_noise(x, tone_bin, band_bins):
+    """The tone's power and the in-band noise and distortion power of a record, both in V^2.
+
+    The record x (volts) goes through a periodic Hann window, so that a record whose end does not
+    join its start (the codes of a noiseless loop) keeps its out-of-band noise out of the band. The
+    tone must sit exactly on bin tone_bin (a whole number of periods in the record).
+
+    Tone: bin tone_bin times the window's noise bandwidth in bins. This equals the sum of the tone's
+    bins (tone_bin - 1 .. tone_bin + 1) and still holds on bin 1, where the tone's mirror image
+    shares bin 0.
+
+    Noise: the bins 1..band_bins, less the tone's bins and DC's bins (0 and 1, the window's image of
+    DC). Each run of left-out bins in the band is filled at the mean density of up to FILL_BINS
+    counted bins on each side of it, bins above the band included. The fill thus follows the shaped
+    noise as it rises towards the band edge, where a mean over the whole band would under-state it.
+    Over a rising spectrum the mean of the two sides over-states the noise between them, which is the
+    pessimistic side. A tone harmonic next to a run is counted again in the fill, also pessimistic,
+    and a harmonic inside the tone's bins (the second, with the tone on bin 1) is not counted. Bin
+    band_bins is counted whole, so the band reaches half a bin past its edge.
+
+    Refused: a record that is not finite or too short for the band, a tone bin outside 1..band_bins,
+    and a tone that is not on its bin (bin tone_bin not the band's peak, or bin tone_bin +- 2 above
+    OFF_BIN_LIMIT of the tone's power).
+    """
+    x = np.asarray(x, float)
+    if x.ndim != 1 or not np.all(np.isfinite(x)):
+        raise MeasureError("the record must be one row of finite numbers")
+    try:
+        k, band_bins = operator.index(tone_bin), operator.index(band_bins)
+    except TypeError:
+        raise MeasureError("tone and band bins must be whole numbers") from None
+    if not 1 <= k <= band_bins:
+        raise MeasureError(f"tone bin {k} lies outside the band 1..{band_bins}")
+    if x.size // 2 <= band_bins + TONE_SIDE_BINS + FILL_BINS:
+        raise MeasureError(f"a record of {x.size} is too short for a band of {band_bins} bins")
+
+    # spectrum and tone
+    p = power_spectrum(x)
+    tone = HANN_BANDWIDTH * p[k]
+    if tone <= 0:
+        raise MeasureError("no tone")
+
+    # tone on its bin
+    if np.argmax(p[1:band_bins + 1]) + 1 != k:
+        raise MeasureError(f"bin {k} is not the band's peak: the tone is not on its bin")
+    near = [m for m in (k - TONE_SIDE_BINS - 1, k + TONE_SIDE_BINS + 1) if m >= DC_BINS]
+    if max(p[near]) > OFF_BIN_LIMIT * tone:
+        raise MeasureError(f"bins {near} hold {10 * math.log10(max(p[near]) / tone):.1f} dB of the tone: "
+                           "the tone is not on its bin")
+
+    # counted bins
+    left_out = np.zeros(p.size, bool)
+    left_out[:DC_BINS] = True
+    left_out[max(k - TONE_SIDE_BINS, 0):k + TONE_SIDE_BINS + 1] = True
+    band = np.arange(1, band_bins + 1)
+    counted = band[~left_out[band]]
+    if counted.size == 0:
+        raise MeasureError(f"a band of {band_bins} bins holds no bin outside the tone's and DC's")
+    noise = p[counted].sum()
+
+    # fill each run of left-out bins from its sides
+    gaps = band[left_out[band]]
+    for run in np.split(gaps, np.nonzero(np.diff(gaps) > 1)[0] + 1):
+        first, last = run[0], run[-1]
+        sides = [m for m in range(first - FILL_BINS, first) if m >= DC_BINS and not left_out[m]]
+        sides += [m for m in range(last + 1, last + 1 + FILL_BINS) if not left_out[m]]
+        noise += run.size * p[sides].mean()
+    if noise <= 0:
+        raise MeasureError("no noise in band")
+    return float(tone), float(noise)
+
+
+def sndr_db(x, tone_bin, band_bins):
+    """SNDR of a record in dB: the tone's power over the in-band noise and distortion (tone_and_noise)."""
+    tone, noise = tone_and_noise(x, tone_bin, band_bins)
+    return 10 * math.log10(tone / noise)
 
 
 def worst(values, larger_is_worse=True):

@@ -44,14 +44,17 @@ def figure(text, name):
     return float(found[-1]) if found else None
 
 
-def read_run(folder):
-    """One input's result: {'status': 'finished', err_pct, fs_run} or {'status': 'stopped'|'failed'|'missing', 'why'}."""
+def read_run(folder, bench="loop_dc", names=FIGURES):
+    """One run's result: {'status': 'finished', and each figure of names} or {'status': 'stopped'|'failed'|'missing', 'why'}.
+
+    fs_run, where named, is a whole number of cycles.
+    """
     folder = Path(folder)
-    runs = sorted(p for p in (folder / "spec" / "loop_dc").glob("*") if p.is_dir()) if folder.is_dir() else []
+    runs = sorted(p for p in (folder / "spec" / bench).glob("*") if p.is_dir()) if folder.is_dir() else []
     if not runs:
-        return {"status": "missing", "why": f"no loop_dc run folder under {folder}"}
+        return {"status": "missing", "why": f"no {bench} run folder under {folder}"}
     if len(runs) > 1:
-        return {"status": "failed", "why": f"{len(runs)} loop_dc run folders under {folder}, expected one"}
+        return {"status": "failed", "why": f"{len(runs)} {bench} run folders under {folder}, expected one"}
     texts = []
     for path in (runs[0] / "run.log", runs[0] / "post.log", folder.parent / (folder.name + ".log")):
         if path.is_file():
@@ -64,9 +67,11 @@ def read_run(folder):
         when = STOP_TIME.search(stop[-1])
         at = f"at {float(when.group(1)) * 1e6:.4g} us" if when else "(time not given)"
         return {"status": "stopped", "why": f"timestep too small {at}"}
-    values = {name: figure(text, name) for name in FIGURES}
+    values = {name: figure(text, name) for name in names}
     if all(v is not None for v in values.values()):
-        return {"status": "finished", "err_pct": values["err_pct"], "fs_run": int(values["fs_run"])}
+        if "fs_run" in values:
+            values["fs_run"] = int(values["fs_run"])
+        return {"status": "finished", **values}
     errors = [line.strip() for line in ERROR.findall(text) if line.strip()]
     why = errors[-1][:160] if errors else "no figures and no error in the log (ended early or still running)"
     return {"status": "failed", "why": why}
@@ -115,34 +120,45 @@ def markdown(results, info):
     return "\n".join(lines) + "\n"
 
 
-def write_csv(results, path):
+def write_csv(results, path, keys=("vin_fs",), names=FIGURES):
+    """One row a run: its keys (each result is keys..., result), its status, its figures and why."""
     with open(path, "w", newline="") as f:
         w = csv.writer(f)
-        w.writerow(["vin_fs", "status", "err_pct", "fs_run", "why"])
-        for x, r in results:
-            w.writerow([x, r["status"], r.get("err_pct", ""), r.get("fs_run", ""), r.get("why", "")])
+        w.writerow([*keys, "status", *names, "why"])
+        for *key, r in results:
+            w.writerow([*key, r["status"], *(r.get(n, "") for n in names), r.get("why", "")])
 
 
 def git(*args):
     return subprocess.run(["git", *args], cwd=REPO, capture_output=True, text=True, check=True).stdout.strip()
 
 
-def run(root, jobs):
+def write_sweep_info(root):
+    """ROOT/sweep.txt: the date, the commit and whether the working tree differed from it."""
     root = Path(root)
     root.mkdir(parents=True, exist_ok=True)
     tree = "working tree as committed" if not git("status", "--porcelain", "--untracked-files=no") else "working tree with uncommitted changes"
     (root / "sweep.txt").write_text(f"date = {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC\n"
                                     f"commit = {git('rev-parse', '--short', 'HEAD')}\ntree = {tree}\n")
 
-    def one(x):
-        cmd = ["signoff", "sim", "signoff/ctdsm.toml", "loop_dc", "--corner", "tt", "--at", f"vin_fs={x}",
-               "--out", str(root / x)]
-        with open(root / f"{x}.log", "w") as log:
+
+def run_all(root, commands, jobs):
+    """Run each (name, signoff arguments) as `signoff sim signoff/ctdsm.toml ARGS --out ROOT/name`, JOBS at a time."""
+    root = Path(root)
+    write_sweep_info(root)
+
+    def one(item):
+        name, args = item
+        cmd = ["signoff", "sim", "signoff/ctdsm.toml", *args, "--out", str(root / name)]
+        with open(root / f"{name}.log", "w") as log:
             return subprocess.run(cmd, cwd=REPO, stdout=log, stderr=subprocess.STDOUT).returncode
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        codes = list(pool.map(one, INPUTS))
-    return codes
+        return list(pool.map(one, commands))
+
+
+def run(root, jobs):
+    return run_all(root, [(x, ["loop_dc", "--corner", "tt", "--at", f"vin_fs={x}"]) for x in INPUTS], jobs)
 
 
 def main(argv=None):

@@ -31,15 +31,16 @@ def spectrum(folder, out=OUT):
     codes, valid, _, _ = lf.per_cycle(t, cols, vdd)
     start = max(m.first_valid_cycle(valid), 49)
     x = m.code_to_volts(m.window(codes, start, start + lf.N_SINE - 1))
-    power = np.abs(np.fft.rfft(x - x.mean())) ** 2
-    dbfs = 10 * np.log10(power / power.max() + 1e-30) - 3.0     # the tone is at -3 dBFS
+    # Hann-windowed, as the SNDR: dB a bin against a full-scale sine's power (0.4 V peak)
+    power = m.power_spectrum(x)
+    dbfs = 10 * np.log10(power / (0.4 ** 2 / 2) + 1e-30)
     freq = np.arange(power.size) * 40e6 / x.size
     sndr = m.sndr_db(x, tone, lf.BAND_BINS)
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
     ax.semilogx(freq[1:] / 1e6, dbfs[1:], lw=0.8)
     ax.axvline(1.25, color="k", ls="--", lw=0.8)
     ax.set_xlabel("frequency (MHz)")
-    ax.set_ylabel("dBFS")
+    ax.set_ylabel("dBFS a bin (Hann)")
     ax.set_title(f"loop_sine at tt, schematic: 512 codes after VALID, SNDR {sndr:.1f} dB", fontsize=9)
     ax.grid(True, which="both", lw=0.3)
     fig.tight_layout()

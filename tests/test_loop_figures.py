@@ -1,4 +1,6 @@
 """Known answers for ctdsm.loop_figures on made-up loop waveforms."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -117,3 +119,74 @@ def test_power_up_missing_supply_file_fails(tmp_path, monkeypatch):
     assert "power_up_vdd.txt" in str(stop.value)
     np.savetxt(tmp_path / "power_up_vdd.txt", np.column_stack(pin_ramp(t)))
     lf.main(["loop_figures", "power_up"])          # with the file it prints its figures
+
+
+# ---- sine: SNDR of the record from first_cycle and its spread over eight starts
+
+CASE = Path(__file__).parent / "cases" / "loop_sine_tt_65afd58"
+
+
+def test_sine_figures_move_the_record_earlier_and_pick_both_ends(monkeypatch):
+    # code = cycle mod 16, so the first code of each record names its start
+    codes = [c % 16 for c in range(1, 49 + 512 + 1)]
+    t, cols = loop_waves(codes, 37, 21)
+    for order in (1, -1):
+        starts = []
+
+        def fake_sndr(x, tone_bin, band_bins):
+            assert (x.size, tone_bin, band_bins) == (512, 7, 16)
+            starts.append(int(round((x[0] / 0.4 * 15 + 15) / 2)))
+            return 60.0 + order * len(starts)
+
+        monkeypatch.setattr(m, "sndr_db", fake_sndr)
+        out = lf.sine_figures(t, cols, VDD, 7)
+        assert starts == [(49 - offset) % 16 for offset in range(8)]
+        assert out["first_cycle"] == 49
+        assert out["valid_cycle"] == 37
+        assert out["sndr_db"] == 60.0 + order
+        assert out["sndr_min_db"] == 60.0 + min(order, 8 * order)
+        assert out["sndr_max_db"] == 60.0 + max(order, 8 * order)
+        assert out["sndr_spread_db"] == pytest.approx(7.0)
+
+
+def test_sine_figures_refuse_a_record_that_would_start_before_valid():
+    # a quantized tone on bin 3: VALID at cycle 42 lets the record start at 42, 43 does not
+    codes = [int(c) for c in np.round(7.5 + 5.3 * np.sin(2 * np.pi * 3 * np.arange(1, 561) / 512))]
+    t, cols = loop_waves(codes, 42, 21)
+    assert lf.sine_figures(t, cols, VDD, 3)["valid_cycle"] == 42
+    t, cols = loop_waves(codes, 43, 21)
+    with pytest.raises(m.MeasureError, match="before VALID"):
+        lf.sine_figures(t, cols, VDD, 3)
+    t, cols = loop_waves(codes[:559], 37, 21)
+    with pytest.raises(m.MeasureError, match="runs past"):
+        lf.sine_figures(t, cols, VDD, 3)
+
+
+def test_sine_figures_on_the_loop_sine_case():
+    codes = np.loadtxt(CASE / "codes.txt", dtype=int)
+    t, cols = loop_waves(list(codes), 37, 21)
+    out = lf.sine_figures(t, cols, VDD, 3)
+    print()
+    print("\n".join(m.figure_lines(out)))
+    assert out["first_cycle"] == 49
+    assert out["sndr_db"] == pytest.approx(m.sndr_db(m.code_to_volts(codes[48:560]), 3, 16))
+    assert out["sndr_min_db"] <= out["sndr_db"] <= out["sndr_max_db"]
+    assert out["sndr_spread_db"] < 0.3
+
+
+def test_sine_reads_the_tone_bin_from_the_conditions(tmp_path, monkeypatch, capsys):
+    codes = np.loadtxt(CASE / "codes.txt", dtype=int)
+    t, cols = loop_waves(list(codes), 37, 21, step=1e-9)
+    rows = np.column_stack([np.column_stack([t, cols[c]]) for c in lf.COLUMNS])
+    np.savetxt(tmp_path / "loop.txt", rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "loop_conditions.txt").write_text("1.2 0 3\n")
+    lf.main(["loop_figures", "sine"])
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["sndr_db", "sndr_min_db", "sndr_max_db", "sndr_spread_db",
+                                                         "first_cycle", "valid_cycle", "vl_peak_mv"]
+    # the wrong tone bin is refused, not measured
+    (tmp_path / "loop_conditions.txt").write_text("1.2 0 7\n")
+    with pytest.raises(SystemExit) as stop:
+        lf.main(["loop_figures", "sine"])
+    assert "not on its bin" in str(stop.value)

@@ -1,5 +1,6 @@
 """Known answers for ctdsm.measure: each tight enough to catch a factor of 2, a swapped sign or edge."""
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -93,23 +94,148 @@ def test_longest_run_counts_both_full_scale_codes():
         m.longest_run([])
 
 
+# ---- SNDR
+
+N, BAND = 512, 16
+A = 0.4 * 10 ** (-3 / 20)           # -3 dBFS peak
+CASE = Path(__file__).parent / "cases" / "loop_sine_tt_65afd58"
+CASE_VALID = 37                     # VALID cycle of the case's run
+CASE_TONE = 3
+
+
+def tone(bin_, amplitude=A, n=N, phase=0.3):
+    return amplitude * np.sin(2 * np.pi * bin_ * np.arange(n) / n + phase)
+
+
+def unwindowed_sndr_db(x, k, band_bins):
+    """The rectangular-window estimator that the windowed one replaced: bins 1..band_bins but the tone."""
+    power = np.abs(np.fft.rfft(x - np.mean(x))) ** 2
+    return 10 * math.log10(power[k] / (power[1:band_bins + 1].sum() - power[k]))
+
+
+def shaped_noise(n, seed, scale):
+    """White noise through (1 - z^-1)^2, made circular so that the whole record is periodic."""
+    white = np.random.default_rng(seed).standard_normal(n)
+    return scale * (white - 2 * np.roll(white, 1) + np.roll(white, 2))
+
+
+def in_band_part(x, fraction):
+    """The part of a periodic record below fraction x fs, from its own FFT (exact: no leakage)."""
+    spectrum = np.fft.rfft(x)
+    return np.fft.irfft(np.where(np.fft.rfftfreq(x.size) <= fraction, spectrum, 0), x.size)
+
+
+def test_power_spectrum_scale_and_tone_bins():
+    p = m.power_spectrum(tone(5) + 0.3)
+    assert p[5] == pytest.approx(A ** 2 / 2 / 1.5)
+    assert p[4] == pytest.approx(p[5] / 4)
+    assert p[6] == pytest.approx(p[5] / 4)
+    assert p[0] == pytest.approx(0, abs=1e-20)         # the offset is taken out
+    assert p[7:].max() < 1e-20
+    white = np.random.default_rng(3).standard_normal(1 << 16)
+    assert m.power_spectrum(white)[1:-1].mean() == pytest.approx(2 / white.size, rel=0.02)
+
+
 def test_sndr_known_answer():
-    n, k = 512, 3
-    i = np.arange(n)
-    tone = 0.283 * np.sin(2 * np.pi * k * i / n)
-    noise = 0.283 / math.sqrt(2) * 10 ** (-60 / 20) * math.sqrt(2) * np.sin(2 * np.pi * 7 * i / n)  # a -60 dBc spur in band
-    assert m.sndr_db(tone + noise + 0.1, k, 16) == pytest.approx(60.0, abs=0.01)
-    spur6 = 0.283 * 10 ** (-54 / 20) * np.sin(2 * np.pi * 9 * i / n)
-    assert m.sndr_db(tone + spur6, k, 16) == pytest.approx(54.0, abs=0.01)
-    # out of band the spur does not count
-    far = 0.283 * 10 ** (-20 / 20) * np.sin(2 * np.pi * 40 * i / n)
-    assert m.sndr_db(tone + far + noise, k, 16) == pytest.approx(60.0, abs=0.01)
+    spur = 10 ** (-60 / 20) * A
+    assert m.sndr_db(tone(3) + tone(11, spur), 3, BAND) == pytest.approx(60.0, abs=0.01)
+    # twice the tone, twice the spur
+    assert m.sndr_db(tone(3, 2 * A) + tone(11, spur), 3, BAND) == pytest.approx(66.02, abs=0.01)
+    assert m.sndr_db(tone(3) + tone(11, 2 * spur), 3, BAND) == pytest.approx(53.98, abs=0.01)
+    # an offset and an out-of-band spur are not counted
+    assert m.sndr_db(tone(3) + tone(11, spur) + tone(40, 0.1 * A) + 0.1, 3, BAND) == pytest.approx(60.0, abs=0.01)
+    # tone and noise each in its place
+    signal, noise = m.tone_and_noise(tone(3) + tone(11, spur), 3, BAND)
+    assert signal == pytest.approx(A ** 2 / 2)
+    assert noise == pytest.approx(spur ** 2 / 2)
 
 
-@pytest.mark.parametrize("x,k,b", [(np.zeros(8), 1, 2), (np.full(64, np.nan), 1, 4), (np.ones(64), 5, 4), (np.ones(64), 0, 4)])
-def test_sndr_refuses(x, k, b):
-    with pytest.raises(m.MeasureError):
+@pytest.mark.parametrize("k,spur_bin", [(1, 10), (3, 10), (7, 13), (11, 5), (15, 7)])
+def test_sndr_tone_where_its_bins_touch_dc_or_the_band_edge(k, spur_bin):
+    # the spur keeps clear of the runs that are filled and of their sides
+    spur = 10 ** (-60 / 20) * A
+    for phase in (0.0, 0.9, 1.7):
+        x = tone(k, phase=phase) + tone(spur_bin, spur) + 0.05
+        signal, noise = m.tone_and_noise(x, k, BAND)
+        assert signal == pytest.approx(A ** 2 / 2, rel=1e-9)
+        assert noise == pytest.approx(spur ** 2 / 2, rel=1e-6)
+
+
+def test_sndr_reads_shaped_noise_that_is_not_periodic_in_the_record():
+    # 8192 points at OSR 16, so that the in-band noise of one record has enough bins to be known
+    n, band, k = 8192, 256, 48
+    noise = shaped_noise(1 << 17, seed=1, scale=0.0113)
+    inside = in_band_part(noise, band / n)
+    window = m.hann(n)
+    top = m.power_spectrum(noise[:N])[N // 2 - 16:N // 2]
+    full_scale_bin = 0.4 ** 2 / 2 / 1.5
+    assert 10 * math.log10(top.mean() / full_scale_bin) == pytest.approx(-40, abs=1)    # a bin of 512 near fs/2
+    misses = []
+    print()
+    for offset in range(8):
+        start = 60000 - offset
+        x = tone(k, n=n) + noise[start:start + n]
+        # the record's own in-band noise, weighted in time as the window weights it
+        part = inside[start:start + n]
+        known = 10 * math.log10(A ** 2 / 2 / (np.sum((window * part) ** 2) / np.sum(window ** 2)))
+        windowed, rectangular = m.sndr_db(x, k, band), unwindowed_sndr_db(x, k, band)
+        print(f"offset {offset}: known {known:.2f} dB, windowed {windowed:.2f} dB, rectangular {rectangular:.2f} dB")
+        assert windowed == pytest.approx(known, abs=0.5)
+        misses.append(known - rectangular)
+    assert max(misses) > 3.0
+
+
+def test_sndr_fill_has_no_optimistic_bias_at_dc_or_the_band_edge():
+    # mean over 127 records of 512 against the in-band power of the whole periodic noise record
+    noise = shaped_noise(1 << 16, seed=1, scale=0.0113)
+    known = np.mean(in_band_part(noise, BAND / N) ** 2)
+    records = [noise[start:start + N] for start in range(0, noise.size - N, N)]
+    for k in (1, 3, 7, 11, 15):
+        estimate = np.mean([m.tone_and_noise(tone(k) + r, k, BAND)[1] for r in records])
+        print(f"tone bin {k}: noise {10 * math.log10(estimate / known):+.2f} dB from the known")
+        assert 0.0 < 10 * math.log10(estimate / known) < 1.5
+
+    # a fill at the band's mean density reads low where the shaped noise rises to the band edge
+    def mean_fill(x, k):
+        p = m.power_spectrum(x)
+        counted = [b for b in range(2, BAND + 1) if abs(b - k) > 1]
+        return p[counted].mean() * BAND
+    mean_filled = np.mean([mean_fill(tone(15) + r, 15) for r in records])
+    assert 10 * math.log10(mean_filled / known) < -1.0
+
+
+@pytest.mark.parametrize("x,k,b,reason", [
+    (np.zeros(8), 1, 2, "too short"),
+    (tone(3, n=32), 3, 16, "too short"),
+    (np.full(64, np.nan), 1, 4, "finite"),
+    (np.where(np.arange(N) == 9, np.inf, tone(3)), 3, BAND, "finite"),
+    (np.ones((2, N)), 3, BAND, "one row"),
+    (tone(3), 0, BAND, "outside the band"),
+    (tone(3), 17, BAND, "outside the band"),
+    (tone(3), 3.5, BAND, "whole numbers"),
+    (tone(3.1), 3, BAND, "not on its bin"),
+    (tone(3.5), 3, BAND, "not on its bin"),
+    (tone(7), 3, BAND, "not on its bin"),
+    (np.zeros(N), 3, BAND, "no tone"),
+])
+def test_sndr_refuses(x, k, b, reason):
+    with pytest.raises(m.MeasureError, match=reason):
         m.sndr_db(x, k, b)
+
+
+def test_sndr_loop_sine_case_holds_still_when_the_record_moves():
+    codes = np.loadtxt(CASE / "codes.txt", dtype=int)
+    assert codes.size == 560
+    start = max(CASE_VALID, 49)
+    windowed, rectangular = [], []
+    print()
+    for offset in range(8):
+        x = m.code_to_volts(m.window(codes, start - offset, start - offset + N - 1))
+        windowed.append(m.sndr_db(x, CASE_TONE, BAND))
+        rectangular.append(unwindowed_sndr_db(x, CASE_TONE, BAND))
+        print(f"record from cycle {start - offset}: windowed {windowed[-1]:.2f} dB, unwindowed {rectangular[-1]:.2f} dB")
+    assert max(windowed) - min(windowed) < 0.3
+    assert max(rectangular) - min(rectangular) > 3.0
 
 
 def test_worst_in_both_orders():

@@ -1,0 +1,1 @@
+"""Behavioural model of the ctdsm loop: filter, OTA, RDAC, quantizer and the sampled loop."""

@@ -16,7 +16,8 @@ wall time a Newton iteration against 4.90 (-11 %). But
 loop_sine at tt gave 52.55 dB with the fixed 50 ps step bound (`signoff sim`, 2026-12-21), and
 52.70 dB in the CI verification of commit dcbba48 (with a step bound only where a latch
 regenerates, doc/failures/loop-step-guard.md), against 63.94 dB for the design before: a flat
-in-band floor near -65 dBc a bin, bins 1-16, codes 2-14.
+in-band floor near -65 dBc a bin, bins 1-16, codes 2-14. These SNDRs are the old unwindowed
+estimator's figures.
 
 Cause: not found. The function of every switch is the same in every phase; what changed is the
 drive and the parasitics on the bottom plates (the series pair's middle node follows V_L in track

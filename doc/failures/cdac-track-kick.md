@@ -41,7 +41,8 @@ is within the spread of this record: runs a few codes apart move it by up to 1.4
 63.69 dB at reltol 2e-3 and 1e-3, 33 of 512 codes apart), and a copy of the circuit before the change
 with an ideal buffer between Y and the quantizer, which keeps the bottom plates' charge away from
 the filter altogether, gave 62.12 dB (below). So the change removes a race and a code-dependent
-charge, and is kept for that; it is not shown to be what limits the SNDR.
+charge, and is kept for that; it is not shown to be what limits the SNDR. Every SNDR in this note,
+those of the table below too, is the old unwindowed estimator's figure.
 
 Other diagnostic copies of `loop_sine` on the circuit before the change (tt, the deck's settings
 unless named; one block or setting changed each; 2026-12-20), for the floor that remains:

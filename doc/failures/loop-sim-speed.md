@@ -63,6 +63,7 @@ In the CI verification of 2026-12-20 (`.ci/run` on a clean clone of commit 88a7d
 minutes (about 1530 iterations and 5.4-5.9 s of wall time a cycle, 8 runs side by side), loop_sine
 54 minutes from its start at minute 27, and the whole of CI 81 minutes, against the 60 asked for.
 loop_sine's SNDR with these settings, 62.3 dB, lies 1.4 dB from the 63.7 dB of reltol 1e-3.
+These and the loop_sine SNDRs below are the old unwindowed estimator's figures.
 
 ## 2026-12-20, later: the order of the runs, the RDAC's groups, pd
 

@@ -18,7 +18,8 @@ kit cells (power) the window covers 7.5 ns of each SAR half-cycle and the iterat
 loop_sine in that CI run gave 52.7 dB, but that commit also carried the leaner CDAC, which gives
 52.55 dB with the fixed bound as well (doc/failures/cdac-series-switches.md); the guard with the
 CDAC of commit ffb7c50 gave 64.11 dB (`signoff sim` at tt, 2026-12-21), against 63.94 dB with the
-fixed bound: the guard does not raise the floor.
+fixed bound: the guard does not raise the floor. These SNDRs are the old unwindowed estimator's
+figures.
 
 Cause: the cost of a cycle is set by the Newton iterations, and the points that the guard removed
 were the cheap ones (two iterations each at 50 ps in a quiet track phase).

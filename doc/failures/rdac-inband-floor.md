@@ -4,7 +4,8 @@ Seen (schematic, commit f7bd7e1 with a 50 ps step bound): `loop_sine` at tt fini
 against 64. The 512-point spectrum had a flat floor at about -67 dBc a bin over the band (bins
 1-16) that rose 12 dB an octave only above bin 16, harmonics at the floor, codes 2-13 in use: about
 350 uV rms in band of an error at the loop's input that the loop does not shape. The same deck at
-reltol 3e-4 gave 53.6 dB with the same floor, so it is not the tolerance.
+reltol 3e-4 gave 53.6 dB with the same floor, so it is not the tolerance. Every SNDR in this note
+is the old unwindowed estimator's figure.
 
 Localized (diagnostic copies, 48 + 256 cycles; the design review's table T2): an ideal RDAC gave
 69.1 dB against 58.8 dB, identical ideal edges on the RDAC's switch gates 65.4 dB, ideal rails or
