@@ -32,7 +32,7 @@ CVAL valid 0 10f
 * rises, free after that (the clock gate holds the internal clock low in PD). The latch
 * regenerates with a time constant of about 20 ps, and a step of 200 ps into it makes ngspice's
 * Newton iterate diverge and the run stop with 'timestep too small' (doc/failures/loop-timestep.md,
-* doc/failures/quiet-phase-step.md). fsg 6.5 GHz gives 45-48 ps at this deck's reltol and trtol.
+* doc/failures/quiet-phase-step.md). fsg 6.5 GHz: steps near 45 ps at this deck's reltol and trtol.
 .include include/step_window.spice
 XSW 0 step_window ton=-1u toff={tpd+40n} fsg=6.5g
 .options klu

@@ -60,8 +60,8 @@ VCOND2 cfs 0 {vin_fs}
 * time constant of about 20 ps at tt, and a step of 200 ps into it makes ngspice's Newton iterate
 * diverge and the run stop with 'timestep too small' (doc/failures/loop-timestep.md,
 * doc/failures/quiet-phase-step.md). The CLK edges 15 ns and 2.5 ns before the release cut the step
-* inside the open window, so the bound holds from there. fsg 5.2 GHz gives 44-48 ps at this deck's
-* reltol and trtol.
+* inside the open window, so the bound holds from there. fsg 5.2 GHz: steps near 45 ps at this
+* deck's reltol and trtol.
 .include include/step_window.spice
 XSW 0 step_window ton={tpd-25n} toff={tstop+1u} fsg=5.2g
 .options klu

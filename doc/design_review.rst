@@ -15,6 +15,9 @@ One row block per finding of the project's reviews, with the failing case, its s
 * **L1**: found after the reviews, in the loop's diagnostic runs of 2026-12-20 (schematic, tt):
   copies of ``loop_sine`` with one block made ideal, and a ``loop_dc`` copy with the cdac's bottom
   plates saved.
+* **P1-P6**: the review of the landed design (commit 65afd58): its netlists and logic read, loop
+  decks run at every corner and outside the configuration, the codes of ``loop_sine`` read with
+  other estimators. P5 and P6 are taken here; P1-P4 stand in ``signoff/pending`` until they are.
 
 Severity: *fails a row* (a row of the specification or of the project would fail), *no figure* (a
 row gives no value, so nothing can be signed off), *loses margin* (a row passes with less margin
@@ -107,8 +110,9 @@ model's (``sndr_model``, not built) and ``make dc-sweep`` (run outside CI, all 1
      - The 50 ps step bound in every long deck; every CI run finishes; ``make dc-sweep`` (``loop_dc``
        at tt at 18 inputs, -0.85 to +0.85 FS, recorded in ``doc/dc_sweep.md``: 18 of 18 finished).
    * - T2 the SNDR on transistors misses: a flat, unshaped floor in band
-     - ``loop_sine`` at tt with the 50 ps bound: 55.3 dB against 64; a flat in-band floor near -67
-       dBc a bin from the RDAC's dynamic error: the switch gates cross 266-367 ps after the gated
+     - ``loop_sine`` at tt with the 50 ps bound: 55.3 dB against 64 (the old unwindowed estimator,
+       P5); a flat in-band floor near -67 dBc a bin, read then as the RDAC's dynamic error (P5 shows
+       most of it was the estimator's leakage): the switch gates cross 266-367 ps after the gated
        clock falls, rise and fall differ by up to 130 ps, so each code change injects a code- and
        direction-dependent charge.
      - fails a row (``sndr_transistors_tt``)
@@ -179,9 +183,37 @@ model's (``sndr_model``, not built) and ``make dc-sweep`` (run outside CI, all 1
        the levels carried decisions 1-3 but not the fourth. The charge that the bottom plates then
        took from V_L at the start of track, passed into the virtual ground through C2, was a
        function of the code that is not linear in it: an unshaped error at the loop's input.
-     - loses margin (SNDR: 62.3 dB before, 63.9 after, within the record's spread of about 1.4 dB)
+     - loses margin (SNDR of the old unwindowed estimator, P5: 62.3 dB before, 63.9 after)
      - ``rtl/sar_ctrl.sv``: every SU/SD is reset once the code is stored and the comparator has
        reset (``clr``), so every SAR group is back at VREF before CLK falls
        (``doc/failures/cdac-track-kick.md``).
      - ``tests/logic/tb_sar_ctrl.sv`` checks every SU/SD low before CLK falls after four decisions
        (RTL and gates, CI); ``loop_sine``, row ``sndr_transistors_tt``.
+   * - P5 the in-band "floor" was the SNDR estimator's
+     - ``ctdsm.measure.sndr_db`` took the record without a window. A noiseless loop's codes are not
+       periodic in the record, so out-of-band quantization noise leaked into the band through the
+       record's join as a flat floor: the codes of ``loop_sine`` at tt (commit 65afd58) read 63.94 dB
+       from cycle 49 and 52.40-64.35 dB with the record moved one to seven cycles earlier.
+     - fails a row (``sndr_transistors_tt`` judged by a figure that moves 11.5 dB in one cycle)
+     - A periodic Hann window; the tone's three bins and DC's bins 0-1 named; each run of left-out
+       bins filled at the density of up to two counted bins on each side (bins above the band
+       included), which errs on the pessimistic side; ``loop_sine`` prints the spread over eight
+       record starts (``doc/failures/sndr-estimator.md``). The same codes read 69.74-69.84 dB.
+     - ``tests/test_measure.py``: a tone over shaped noise that is not periodic in the record, read
+       within 0.5 dB at eight starts where a rectangular window misses by more than 3 dB; the fill's
+       bias with the tone on bins 1-15; a factor of 2, a swapped sign, a short record and a tone off
+       its bin; the committed codes of ``tests/cases/loop_sine_tt_65afd58`` move less than 0.3 dB.
+       Row ``sndr_transistors_tt``; ``make sine-sweep`` (``doc/sine_sweep.md``).
+   * - P6 the loop had no margin at its slow corner
+     - Windowed, the noiseless transistor loop of commit 65afd58 read 65.29 dB at ss_cold (64.17-64.37
+       in the review's run) against 69.74 at tt: the wcs resistors and capacitors slow every time
+       constant about 1.2 times, and ``sndr_model`` adds noise and mismatch at the worst corner.
+     - fails a row (``sndr_model`` at ss_cold)
+     - The model's loop core (``model/``) built and set against the transistor runs at three corners;
+       C1 and C2 x0.86 and the CDAC's beta 0.98 -> 1.42, chosen in the model so that ss_cold reads
+       69.0 dB on long records while ff_hot with its loop gain x1.15 stays stable (V_L peak 209 mV)
+       (``doc/failures/loop-slow-corner.md``).
+     - ``tests/test_model.py`` (the present loop: 67 dB or more at ss_cold, stable at ff_hot x1.15);
+       ``make sine-sweep``: ``loop_sine`` on transistors at ss_cold (bins 3 and 7), ff_hot and tt
+       over the band, outside CI (``doc/sine_sweep.md``); the model's ``sndr_model`` at every corner
+       in CI once the model's bench exists (``signoff/pending``).

@@ -9,7 +9,8 @@ is transistors, none is drawn; the layout core, the model and the logic's flow a
 
 - 40 MS/s, 4-bit code (16 levels), OSR 16, 1.25 MHz signal band
 - loop filter: one feedforward-compensated two-stage OTA in a single-amplifier biquad (rppd,
-  cap_cmim); NTF zeros at 0.72 MHz (plan)
+  cap_cmim), centred on its slow corner: resonance at 0.84 MHz with typical resistors and
+  capacitors, 0.70 MHz at ss_cold (wcs), 1.01 MHz at ff_hot (bcs)
 - charge-domain residual excess-loop-delay compensation inside the SAR CDAC: C_ESW carries the
   previous code on its bottom plates while all top-plate capacitance samples the input; no direct
   feedback DAC, no dynamic-range scaling
