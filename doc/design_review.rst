@@ -26,8 +26,9 @@ than planned, or is at risk at a corner not yet run), *unguarded* (no bench reac
 Figures quoted below are from the review named in each row (schematic). Rows still open, with their
 reasons and best figures, are in ``signoff/pending``; the figures of the last CI run are in the
 README's results table and ``doc/results.md``. Every guard named below that is a row stands in
-``signoff/ctdsm.toml`` and ran in the CI verification of 2026-12-20 (commit ffb7c50), but for the
-model's (``sndr_model``, not built) and ``make dc-sweep`` (run outside CI, all 18 inputs).
+``signoff/ctdsm.toml`` and ran in the CI verification of 2026-12-21 (commit 1a432cc), but for the
+model's (``sndr_model``, its bench not built), ``make dc-sweep`` (run outside CI, all 18 inputs, on
+the circuit of commit 617f087) and ``make sine-sweep`` (run outside CI, commit b6d98fc).
 
 .. list-table::
    :header-rows: 1

@@ -41,72 +41,64 @@ the benches). Headroom choices: `doc/headroom.md`. Design review guards: `doc/de
 ## Results
 
 All figures below are **schematic** (every block as transistors, no layout drawn), from the CI
-verification of 2026-12-20 (`.ci/run` on a clean clone of commit ffb7c50, HOME empty, CI=true,
-ngspice 45, `signoff run -j 8`, 82 minutes, SIGNOFF OPEN), unless a line says otherwise. The full
-table of every run is `doc/results.md` (generated from that run's spec/values.csv). Rows still open,
-with their reasons: `signoff/pending`.
-
-Since that run one bench changed: power averages cycles 49-80 in place of 49-112 (0.720 mW at tt
-with the withdrawn CDAC drive below, `signoff sim`, 2026-12-21). Two attempts at the cost of a loop
-cycle were run and withdrawn, both in the CI verification of commit dcbba48 (`.ci/run` on a clean
-clone, a slower machine, 102 minutes of `signoff run`, SIGNOFF OPEN): a leaner CDAC switch drive
-(loop_sine 52.55 dB, doc/failures/cdac-series-switches.md) and a step bound only where a latch
-regenerates (doc/failures/loop-step-guard.md). The design is that of commit ffb7c50 again; no CI
-has run this commit. The table below is still that of commit ffb7c50's run.
+verification of 2026-12-21 (`.ci/run` on a clean clone of commit 1a432cc, ../shared beside it,
+HOME empty, CI=true, ngspice 45, `signoff run -j 8`, 66 minutes in all, SIGNOFF OPEN), unless a
+line says otherwise. The full table of every run is `doc/results.md` (generated from that run's
+spec/values.csv); rows still open, with their reasons: `signoff/pending`. SNDR figures come from a
+Hann-windowed spectrum (doc/failures/sndr-estimator.md); the transient devices are noiseless.
 
 | row (limit) | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|
-| dc_tracking, loop_dc err_pct (<= 1 % FS; inputs -0.5, 0, +0.5 FS) | 0.26, 0.03, 0.26 | 0.23, 0.03, 0.23 | 0.29, 0.00, 0.29 | met |
+| dc_tracking, loop_dc err_pct (<= 1 % FS; inputs -0.5, 0, +0.5 FS) | 0.26, 0.03, 0.26 | 0.26, 0.03, 0.23 | 0.29, 0.00, 0.29 | met |
 | dc_no_fs_run, loop_dc fs_run (<= 7 cycles) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
-| wakeup_settled, loop_dc wake_err_pct (<= 1 % FS) | 0.16, 0.00, 0.26 | 0.16, 0.00, 0.00 | 0.10, 0.00, 0.10 | met |
-| wakeup_no_overload, loop_dc wake_fs_run (<= 7 cycles) | 1, 0, 1 | 2, 0, 1 | 2, 0, 1 | met |
-| sndr_transistors_tt, loop_sine sndr_db (>= 64 dB, tt) | **63.94** | - | - | open: missed by 0.06 dB (signoff/pending; doc/failures/cdac-track-kick.md) |
-| power_tt, power p_mw (<= 4.5 mW, tt; stretch 3 mW) | 0.72 | - | - | met, stretch met |
-| pd_current, pd i_ua (<= 10 uA, ff_hot) | - | - | 5.45 | met |
-| sar_spare, sarq spare_ns (>= 1 ns, ss_cold) | - | 3.01 | - | met |
-| comp_offset_sigma (<= 5 mV, 30 samples, tt, 1.08 V; the cdac's bootstrapped switches) | 3.41 | - | - | met |
-| ota_pm (>= 55 deg) | 87.0 | 92.9 | 84.8 | met |
-| ota_cm_pm (>= 45 deg) | 84.3 | 84.8 | 82.4 | met |
-| bias_startup_time, bias_start t_us (<= 1 us) | 0.102 | 0.142 | 0.124 | met |
+| wakeup_settled, loop_dc wake_err_pct (<= 1 % FS) | 0.16, 0.21, 0.16 | 0.05, 0.05, 0.00 | 0.10, 0.16, 0.05 | met |
+| wakeup_no_overload, loop_dc wake_fs_run (<= 7 cycles) | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 | met |
+| sndr_transistors_tt, loop_sine sndr_db (>= 64 dB, tt) | 71.68 | - | - | met |
+| power_tt, power p_mw (<= 4.5 mW, tt; stretch 3 mW) | 0.73 | - | - | met, stretch met |
+| pd_current, pd i_ua (<= 10 uA, ff_hot) | - | - | 5.43 | met |
+| sar_spare, sarq spare_ns (>= 1 ns, ss_cold) | - | 2.84 | - | met |
+| comp_offset_sigma (<= 5 mV, 30 samples, tt, 1.08 V) | 3.41 | - | - | met |
+| ota_pm (>= 55 deg) | 88.1 | 93.9 | 85.9 | met |
+| ota_cm_pm (>= 45 deg) | 82.5 | 82.6 | 80.8 | met |
+| bias_startup_time, bias_start t_us (<= 1 us) | 0.102 | 0.142 | 0.123 | met |
 | bias_started, bias_start i_ua (>= 1 uA) | 32.1 | 19.4 | 54.9 | met |
-| sndr_model, model_agreement | - | - | - | not built (the model is a later stage) |
+| sndr_model, model_agreement | - | - | - | the model's loop core is built (model/), its bench not yet |
 | logic_bench, logic_reset_known (Icarus, RTL and gates) | 0, 0 | - | - | met |
 | logic_setup_slack, logic_hold_slack, logic_route_clean | - | - | - | not built (no flow script yet) |
-| project: vl_peak_dc (<= 300 mV), loop_release (= cycle 21) | 59, 48, 61; 21 | 53, 41, 51; 21 | 85, 59, 111; 21 | met |
-| project: vl_peak_sine (<= 300 mV), sine_record_after_valid (>= 37) | 82; 49 | - | - | met |
+| project: vl_peak_dc (<= 300 mV), loop_release (= cycle 21) | 87, 70, 72; 21 | 68, 52, 45; 21 | 105, 103, 108; 21 | met |
+| project: vl_peak_sine (<= 300 mV), sine_record_after_valid (>= 37) | 87; 49 | - | - | met |
 | project: ota_sat_margin (>= 50 mV) | 176.5 | 84.6 | 77.0 | met |
 | project: ota_a0 (>= 50 dB), ota_gain_at_vl_peak (>= 85 %) | 52.2; 97.8 | 53.7; 98.5 | **48.3**; 91.5 | ota_a0 open at ff_hot (signoff/pending) |
 | project: bias_startup_off, i_start_pct (<= 1 %) | 0.0003 | 0.000001 | 0.038 | met |
 | project: rdac_unit_sigma (<= 0.05 %, 30 samples, tt) | 0.037 | - | - | met |
-| project: rdac_skew (<= 100 ps), rdac_step_error (<= 1 fC) | 28.5; 0.27 | 76.5; 0.38 | 24.6; 0.21 | met (first cut at tt: 332 ps; 9.0 fC) |
-| project: top_settle (<= 4 mV) | 0.001 | 0.067 | 0.003 | met (first cut at ss_cold: 84.3 mV) |
+| project: rdac_skew (<= 100 ps), rdac_step_error (<= 1 fC) | 28.5; 0.27 | 76.5; 0.38 | 24.6; 0.21 | met |
+| project: top_settle (<= 4 mV) | 0.002 | 0.100 | 0.003 | met |
 | project: overload_recovery (<= 16 cycles, ss_cold) | - | 5 | - | met |
-| project: power_up_no_overload (<= 7), power_up_settled (<= 1 % FS), tt | 0; 0.00 | - | - | met |
-| project: sar_codes, sar_complete (0), sar_cmp_setup (>= 112 ps), ss_cold | - | 0, 0; 324 | - | met (tt outside CI, before the logic's change of doc/failures/cdac-track-kick.md: 0, 0; 185 ps) |
+| project: power_up_no_overload (<= 7), power_up_settled (<= 1 % FS), tt | 0; 0.21 | - | - | met |
+| project: sar_codes, sar_complete (0), sar_cmp_setup (>= 112 ps), ss_cold | - | 0, 0; 325 | - | met |
 
-Every long run of that CI verification finished (the 50 ps step bound, doc/failures/loop-timestep.md).
-Run times and the cost of a cycle (wall time with 8 runs side by side; `scripts/bench_times.py`):
+SNDR against input frequency on transistors, outside CI (`make sine-sweep`, commit b6d98fc, the
+same circuit; doc/sine_sweep.md): 68.3-71.7 dB at tt over the band, 66.1 dB (234 kHz) and 71.8 dB
+(547 kHz) at ss_cold, 70.8 dB at ff_hot. The loop is centred on its slow corner
+(doc/failures/loop-slow-corner.md); 67 dB at ss_cold is not reached on every tone yet
+(signoff/pending, loop_ss_cold_margin).
+
+Run times of that CI verification and the cost of a cycle (wall time with 8 runs side by side;
+`scripts/bench_times.py`, which CI prints):
 
 | bench | runs | wall time each | cost a cycle |
 |---|---|---|---|
-| loop_dc (288 cycles + power-down) | 9 | 25-27 minutes | 5.2-5.5 s |
-| loop_sine (560 cycles) | 1 | 57 minutes (started at 26) | 6.0 s |
-| overload (140 cycles), power_up (10 us ramp + 100 cycles) | 1 each | 15; 38 minutes | 6.0 s (overload) |
-| power (kit-cell logic, 112 cycles), pd (kit-cell logic, 2.2 us) | 1 each | 55; 27 minutes | 28.0; 18.0 s |
-| sarq (kit-cell logic, 70 conversions, ss_cold) | 1 | 27 minutes | 22.3 s |
+| loop_dc (288 cycles + power-down) | 9 | 23.5-28.0 minutes | 4.8-5.7 s |
+| loop_sine (560 cycles) | 1 | 49.8 minutes | 5.3 s |
+| power (kit-cell logic, 80 cycles) | 1 | 37.2 minutes | 26.3 s |
+| sarq (kit-cell logic, 70 conversions, ss_cold) | 1 | 27.5 minutes | 22.5 s |
+| pd (kit-cell logic, 2.2 us; the step bound off in power-down) | 1 | 17.6 minutes | 11.9 s |
+| overload (140 cycles), power_up (10 us ramp + 100 cycles; the step bound off through the ramp) | 1 each | 16.6; 17.0 minutes | 6.9 s (overload) |
+| rdac_step, top_settle, ota_loop, bias_start, comp_offset (30 samples), the fault | - | 0.0-2.6 minutes | - |
 
-The CI verification of commit dcbba48 (the two withdrawn attempts) ran on a slower machine (4.8 ms
-of wall time a Newton iteration against about 3.5 ms): loop_dc 33-38 minutes (6.8-7.8 s a cycle,
-about 1480 Newton iterations a cycle at tt), loop_sine 69, power 49 (80 cycles), sarq 44, pd 20,
-power_up 19, overload 18; `signoff run` 102 minutes.
-
-Before (the CI run of 2026-12-19, the first cut, no step bound, 12 runs side by side): each loop_dc
-run 62-67 minutes, about 13 s of wall time a cycle, and the whole `signoff run` 82 minutes with the
-longest runs stopped early; the shared tool notes measured 4.1-4.3 s of one core a cycle. Now: about
-1530 Newton iterations a cycle (reltol 2e-3, xtrtol 2; 18 % fewer than reltol 1e-3 with the same
-codes), and CI takes 82 minutes against the 60 asked for (signoff/pending, loop_run_time): signoff
-starts the runs in the order of the specification's rows, so a loop_dc run and loop_sine in a row
-set its length (doc/failures/loop-sim-speed.md).
+signoff starts the lock's rows first, longest first: loop_sine and the last loop_dc runs end 50-52
+minutes into the run. overload and power_up, project rows, start only after every lock row has
+started (49 minutes in) and form the last 15 minutes (signoff/pending, ci_time).
 
 ## Use
 
@@ -116,14 +108,14 @@ Two commands do all on a fresh machine:
                  # at +0.5 FS side by side); figures printed, build/sim/spectrum_tt.png, dc_codes.png
     make test    # what CI runs (.ci/run): builds from source, pytest, signoff run, signoff/pending
 
+Both install the Python packages that the project imports first (`make deps`, requirements.txt).
 `make tables` regenerates the gm/ID and delay tables; `make logic` builds the two views of the SAR
-logic (Icarus for d_cosim, a yosys netlist of kit cells). Runs outside CI: `make dc-sweep` (loop_dc
-at tt at 18 inputs, -0.85 to +0.85 FS; doc/dc_sweep.md and doc/img/dc_transfer.png; run on
-2026-12-20 on the circuit of commit 617f087, before the change of doc/failures/cdac-track-kick.md:
-all 18 finished, every error within 0.47 % FS, growing with the input as a gain error of about
-0.55 %)
-and `make crossed` (each block's short bench at six crossed corners; doc/crossed_corners.md).
-`scripts/bench_times.py` prints each bench's wall time and its cost a cycle (CI prints it).
+logic (Icarus for d_cosim, a yosys netlist of kit cells). Runs outside CI, each recorded in `doc/`:
+`make sine-sweep` (loop_sine at tt over the band and at ss_cold and ff_hot; doc/sine_sweep.md),
+`make dc-sweep` (loop_dc at tt at 18 inputs; doc/dc_sweep.md) and `make crossed` (each block's
+short bench at six crossed corners; doc/crossed_corners.md). `python3 -m model.loop_sine` runs the
+loop model at the three corners. `scripts/bench_times.py` prints each bench's wall time and its
+cost a cycle (CI prints it).
 
 **signoff is a required tool.** The project's sign-off is `signoff run signoff/ctdsm.toml`
 (installed on the machine; `signoff help`). Its last line is the verdict, and only
@@ -136,9 +128,10 @@ and `make crossed` (each block's short bench at six crossed corners; doc/crossed
 | `design/` | one hand-written SPICE subcircuit a block; `ctdsm.spice` is the top level |
 | `rtl/sar_ctrl.sv` | the asynchronous SAR and wake-up logic |
 | `benches/` | plain ngspice decks, one a bench |
-| `ctdsm/` | measurement code of the benches (code to volts, edges, windows, run lengths, FFT) |
-| `tests/` | pytest tests of the measurement code; `tests/logic/` the logic's Icarus bench |
-| `scripts/` | table generator, logic netlist writer, the sarq plan generator, bench times, DC sweep, plots |
+| `ctdsm/` | measurement code of the benches (code to volts, edges, windows, run lengths, windowed SNDR) |
+| `model/` | the loop model: filter from R and C, OTA, RDAC units, beta, quantizer, exact integration |
+| `tests/` | pytest tests of the measurement code, the scripts and the model; `tests/logic/` the logic's Icarus bench |
+| `scripts/` | table generator, logic netlist writer, the sarq plan generator, bench times, DC and sine sweeps, plots |
 | `tables/` | gm/ID and delay tables (generated by scripts/gmid_tables.py) |
 | `signoff/` | `ctdsm.toml` (cells, benches, faults), `ctdsm.limits.toml` (the locked limits), `pending` |
 | `doc/` | blocks and ports, headroom, the design review table (`design_review.rst`), crossed corners, results, datasheet, failure notes |
