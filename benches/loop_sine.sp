@@ -24,14 +24,7 @@ VCOND3 ctb 0 {tone_bin}
 * Simulator settings of the long transients, chosen for run time (doc/failures/loop-sim-speed.md):
 * KLU, reltol 2e-3, abstol 100 pA, vntol 10 uV, chgtol 0.1 fC, and xtrtol 2 (the truncation-error
 * tolerance that ngspice uses with XSPICE devices in place of trtol; it sets 1 by default). They
-* override the project's reltol of 1e-4. Recorded comparisons against reltol 1e-4 (schematic, tt,
-* 2026-12-20): loop_sine's whole record (commit 4af655a) gave the same code in every cycle 1-154
-* (134 of them from the release, cycle 21) and 62.33 dB against 62.24 dB at reltol 1e-4; reltol
-* 5e-4 and 1e-3 gave 63.69 dB, their codes the same as these settings' through cycle 412. loop_dc at 0.25 FS (76
-* cycles): these settings and reltol 1e-3 gave the same codes in every cycle (21-75); both parted
-* from reltol 1e-4 at cycle 31 (10 cycles after the release), one code of 43 in the mean of cycles
-* 33-75 (0.16 % FS). These settings take 18 % fewer Newton iterations than reltol 1e-3 and 57 %
-* fewer than reltol 1e-4.
+* override the project's reltol of 1e-4; the comparisons against it are in that note.
 * Maximum time step 50 ps (the fourth tran argument). The comparator's latch regenerates with a time
 * constant of about 20 ps at tt (comp_speed: decision 392 ps at 1 mV, 345 ps at 10 mV, 47 ps a decade),
 * and goes from its input to the rails in about 300 ps. A step of 200 ps or more into that

@@ -100,3 +100,12 @@ These and the loop_sine SNDRs below are the old unwindowed estimator's figures.
   attempts) took 102 minutes of `signoff run` on it: loop_dc 33-38 minutes (6.8-7.8 s a cycle),
   loop_sine 69, power 49, sarq 44, pd 20, power_up 19, overload 18. The Newton iterations a cycle
   are the figure that compares across machines.
+
+Recorded comparisons against reltol 1e-4 (schematic, tt, 2026-12-20; moved here from the comment of
+benches/loop_sine.sp): loop_sine's whole record (commit 4af655a) gave the same code in every cycle
+1-154 (134 of them from the release, cycle 21) and 62.33 dB against 62.24 dB at reltol 1e-4; reltol
+5e-4 and 1e-3 gave 63.69 dB, their codes the same as these settings' through cycle 412 (SNDRs of
+the old unwindowed estimator). loop_dc at 0.25 FS (76 cycles): these settings and reltol 1e-3 gave
+the same codes in every cycle (21-75); both parted from reltol 1e-4 at cycle 31 (10 cycles after
+the release), one code of 43 in the mean of cycles 33-75 (0.16 % FS). These settings take 18 %
+fewer Newton iterations than reltol 1e-3 and 57 % fewer than reltol 1e-4.
