@@ -109,6 +109,8 @@ Two commands do all on a fresh machine:
     make test    # what CI runs (.ci/run): builds from source, pytest, signoff run, signoff/pending
 
 Both install the Python packages that the project imports first (`make deps`, requirements.txt).
+Until the model's bench exists, `make sim` prints every figure and then exits with status 1: its
+loop_dc run reports the locked model_agreement row as not measured (signoff/pending).
 `make tables` regenerates the gm/ID and delay tables; `make logic` builds the two views of the SAR
 logic (Icarus for d_cosim, a yosys netlist of kit cells). Runs outside CI, each recorded in `doc/`:
 `make sine-sweep` (loop_sine at tt over the band and at ss_cold and ff_hot; doc/sine_sweep.md),

@@ -130,8 +130,33 @@ error sits at the band edge: bins 15 and 16 read -76 and -71 dBFS (the same bins
 record: -89 and -82), while bins 5-14 stay at -86 to -103 dBFS; harmonics 2-4 of the tone read
 -81 to -85 dBc. At ss_cold the noise-transfer function's zeros sit at 0.70 MHz (bin 9), so the
 shaped noise climbs steeply over bins 12-16; in the bin-3 record it lies 11-13 dB higher in bins
-15-16 than in the bin-7 record (why the record of that tone holds more there is not found). The next
-attempt moves the zeros up at the slow corner (a shorter R2 C2, or C x0.80 with beta x1.5, which
-the model puts at 70.3 dB at ss_cold with a narrower stability window); it stays open in
-signoff/pending (loop_ss_cold_margin).
+15-16 than in the bin-7 record (why the record of that tone holds more there is not found).
+
+## Attempts 2 and 3 (run, not landed)
+
+Both move the zeros further up at the slow corner, in working copies of commit 1a432cc, and ran as
+`signoff sim` of `loop_sine` (2026-12-21, schematic, noiseless) after the CI verification of that
+commit; neither has been through CI, so the design stays that of attempt 1.
+
+- Attempt 2: C1 2.46 pF, C2 2.32 pF (x0.80 of commit 65afd58's), beta 1.52 (C_e 7.6 fF, C_EF
+  146.5 fF, C_top 472.5 fF); k1 2.16, k2 1.21, wp 0.1415 at typical. Model: ss_cold 70.0 dB on
+  long records, ff_hot with its loop gain x1.15 stable (V_L peak 240 mV), x1.30 541 mV.
+- Attempt 3: attempt 2 with R1 x0.9 (16.25 kOhm) and beta 1.57 (C_e 7.85 fF, C_EF 152.1 fF).
+  Model: ss_cold 71.1 dB, ff_hot x1.15 V_L peak 222 mV, x1.30 463 mV, V_L peak 206 mV at ss_cold.
+
+| corner | bin | attempt 1 (landed) | attempt 2 | attempt 3 |
+|---|---|---|---|---|
+| ss_cold | 3 | 66.14 | 76.61 (76.49-76.61) | 68.36 (68.36-68.42) |
+| ss_cold | 7 | 71.78 | 69.72 (69.68-69.72) | 72.08 (72.07-72.08) |
+| tt | 3 | 71.68 | 72.57 (72.49-72.57) | not run |
+| ff_hot | 3 | 70.81 | 71.78 (71.69-71.78), V_L peak 140 mV | 69.94 (69.85-69.94), V_L peak 144 mV |
+
+Both attempts read more than 67 dB at ss_cold on both tones (attempt 2: 76.61 and 69.72 dB;
+attempt 3: 68.36 and 72.08 dB), where attempt 1 reads 66.14 on bin 3. The records still spread by
+several dB from one tone to the next (attempt 2's bin 3 against its bin 7: 6.9 dB), as the model's
+records do, so two tones a corner rank the attempts only roughly. Next: attempt 2 (of the two
+the better at ss_cold with its two tones' noise averaged, 71.9 dB against 69.8, and at ff_hot on
+transistors, with less beta and a smaller V_L peak at ss_cold in the model, 160 mV against 206)
+through the sweep and CI, with its cdac_step, sarq and top_settle at every corner; pending,
+loop_ss_cold_margin.
 
