@@ -17,10 +17,10 @@ def band_bins(points):
     return int(round(BAND * TS * points))
 
 
-def sine(filt, beta, points=16384, tone_bin=97, settle=512, vl_points=8):
+def sine(filt, beta, points=16384, tone_bin=97, settle=512, vl_points=8, phase=0.0):
     """SNDR in dB of a record of `points` codes after `settle` cycles, and the V_L peak in volts."""
     if points < 64 or settle < 0:
         raise ValueError("a record of 64 points or more is needed")
-    tone = Tone(AMPLITUDE, tone_bin / (points * TS))
+    tone = Tone(AMPLITUDE, tone_bin / (points * TS), phase)
     record = simulate(filt, tone, settle + points, beta=beta, points=vl_points, skip=settle)
     return sndr_db(volts(record.codes[settle:]), tone_bin, band_bins(points)), record.vl_peak

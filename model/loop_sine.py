@@ -12,13 +12,10 @@ import math
 
 import numpy as np
 
-from ctdsm.measure import sndr_db
+from ctdsm.measure import MeasureError
 
 from .corners import DESIGNS, build
-from .figures import AMPLITUDE, sine
-from .loop import Tone, simulate
-from .quantizer import volts
-from .rdac import TS
+from .figures import sine
 
 LONG_BINS = (37, 49, 61, 73, 97, 121, 151, 181)     # of 8192: 181 to 1104 kHz
 PHASES = 40
@@ -35,12 +32,8 @@ def long_record(filt, beta, bins=LONG_BINS, points=8192):
 def short_records(filt, beta, phases=PHASES, seed=SEED, tone_bin=3, n=512, first=49):
     """loop_sine's SNDR (dB) at `phases` tone phases drawn with a fixed seed."""
     rng = np.random.default_rng(seed)
-    out = []
-    for _ in range(phases):
-        tone = Tone(AMPLITUDE, tone_bin / (n * TS), rng.uniform(0, 2 * math.pi))
-        record = simulate(filt, tone, first - 1 + n, beta=beta, points=2)
-        out.append(sndr_db(volts(record.codes[first - 1:]), tone_bin, 16))
-    return np.array(out)
+    return np.array([sine(filt, beta, points=n, tone_bin=tone_bin, settle=first - 1, vl_points=2,
+                          phase=rng.uniform(0, 2 * math.pi))[0] for _ in range(phases)])
 
 
 def main(argv=None):
@@ -59,7 +52,7 @@ def main(argv=None):
             p10, p50, p90 = np.percentile(short_records(filt, beta), [10, 50, 90])
             print(f"{name}: beta {beta:.3f}, long records {sndr:.2f} dB, V_L peak {vl * 1e3:.0f} mV; "
                   f"loop_sine's record p10 / p50 / p90 {p10:.2f} / {p50:.2f} / {p90:.2f} dB")
-        except Exception as err:          # an unstable loop overloads: no tone on its bin
+        except MeasureError as err:       # an unstable loop overloads: no tone on its bin
             print(f"{name}: beta {beta:.3f}, no figure: {err}")
 
 
