@@ -17,7 +17,7 @@ One row block per finding of the project's reviews, with the failing case, its s
   plates saved.
 * **P1-P6**: the review of the landed design (commit 65afd58): its netlists and logic read, loop
   decks run at every corner and outside the configuration, the codes of ``loop_sine`` read with
-  other estimators. P5 and P6 are taken here; P1-P4 stand in ``signoff/pending`` until they are.
+  other estimators. P5 is mended and P6 in part (``signoff/pending``, loop_ss_cold_margin); P1-P4 are not yet, and stand in ``signoff/pending``.
 
 Severity: *fails a row* (a row of the specification or of the project would fail), *no figure* (a
 row gives no value, so nothing can be signed off), *loses margin* (a row passes with less margin
@@ -190,6 +190,39 @@ the circuit of commit 617f087) and ``make sine-sweep`` (run outside CI, commit b
        (``doc/failures/cdac-track-kick.md``).
      - ``tests/logic/tb_sar_ctrl.sv`` checks every SU/SD low before CLK falls after four decisions
        (RTL and gates, CI); ``loop_sine``, row ``sndr_transistors_tt``.
+   * - P1 the SAR logic cannot be timed by a stock flow as written
+     - CMP against the gated RDY edge reads as a hold violation (0.05-0.33 ns) that a flow would
+       repair by delaying CMP past the gated clock, so every code reads 0 while the slack rows pass;
+       the pointer latches' gates and the resets are made from clocks.
+     - no figure (the flow's slack rows), and a naive flow breaks the circuit
+     - None yet: the gating cells and latches as named don't-touch kit cells in the RTL and the
+       constraints' exceptions belong with the logic's flow.
+     - ``signoff/pending`` row ``review_p1_logic_timing``; the flow's slack rows with ``sarq`` on the
+       routed netlist, once the flow exists.
+   * - P2 the cdac cell is not ready to be drawn
+     - ``design/cdac.spice`` holds ideal capacitors (the estimated top-plate wiring) inside a listed
+       cell, which LVS refuses; C_EF is sized against 24.5 fF of estimates; ``comp_offset`` loads the
+       comparator with a replica capacitor, not the cdac.
+     - no figure (LVS of the drawn cdac); the offset row judged on a replica
+     - None yet: the estimated wiring moves to the level above and goes once the cell is drawn; C_EF
+       re-set from the extracted C_top; ``comp_offset`` instantiates the cdac.
+     - ``signoff/pending`` rows ``review_p2_cdac_ideal_caps`` and ``layout_core``.
+   * - P3 the ready detector fires before the latch has decided
+     - Near a zero input RDY = nand(XP, XN) rises while XP and XN are both below VDD/2; the flops
+       captured the right value only because the gated clock came 230-350 ps later. ``sarq`` checks
+       no decision within 0.05 mV of a threshold.
+     - loses margin (a faster gated clock or a slower CMP loses a SAR step)
+     - None yet: a ready signal that can't rise before the outputs have parted, and ``sarq`` points
+       at +-0.05 and -0.5 mV from the thresholds.
+     - ``signoff/pending`` row ``review_p3_ready_early``.
+   * - P4 the model-agreement row cannot fail at today's errors
+     - The transistor DC errors are 0.23-0.29 % FS at every corner and input, so a model that
+       predicts no error agrees within the locked 0.3 % FS.
+     - unguarded (the locked row passes a wrong model)
+     - None yet: the model takes beta and the DAC gain from block runs at each corner (the loop core
+       of ``model/`` does, from ``cdac_step`` and ``rdac_unit``); a tighter project row on the DC
+       sweep's gain and offset waits for the model's bench.
+     - ``signoff/pending`` row ``review_p4_agreement_row``.
    * - P5 the in-band "floor" was the SNDR estimator's
      - ``ctdsm.measure.sndr_db`` took the record without a window. A noiseless loop's codes are not
        periodic in the record, so out-of-band quantization noise leaked into the band through the
