@@ -17,7 +17,8 @@ One row block per finding of the project's reviews, with the failing case, its s
   plates saved.
 * **P1-P6**: the review of the landed design (commit 65afd58): its netlists and logic read, loop
   decks run at every corner and outside the configuration, the codes of ``loop_sine`` read with
-  other estimators. P5 is mended and P6 in part (``signoff/pending``, loop_ss_cold_margin); P1-P4 are not yet, and stand in ``signoff/pending``.
+  other estimators. P5 is mended and P6 in part (``signoff/pending``, loop_ss_cold_margin); P1-P4
+  are not yet, and stand in ``signoff/pending``.
 
 Severity: *fails a row* (a row of the specification or of the project would fail), *no figure* (a
 row gives no value, so nothing can be signed off), *loses margin* (a row passes with less margin
