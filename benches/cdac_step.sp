@@ -6,13 +6,13 @@ cdac_step: CDAC sequencing, top-plate capacitance ratio (beta), ELDC step and BP
 *   t_bpd_ns  TRK falling at the cdac pin to BPD rising (through VDD/2)
 *   beta      (C_top - C_S) / C_S from SU2's step on TOPN: the n-side group 2 (4 C_u, C_S / 4.6875)
 *             goes from VREF to VSS, so dV = -VREF C_S / (4.6875 C_top) and
-*             beta = VREF / (4.6875 |dV|) - 1 (design 1.42)
-*   su2n_mv   that step on TOPN (design -88.2 mV = -40 fF x 1.0 V / 453.75 fF); su2_mv the same on
+*             beta = VREF / (4.6875 |dV|) - 1 (design 1.52)
+*   su2n_mv   that step on TOPN (design -84.7 mV = -40 fF x 1.0 V / 472.5 fF); su2_mv the same on
 *             TOPP (monotonic switching leaves the p side alone: design 0)
 *   eldc_mv   the change of TOPP - TOPN from track to after BPD with code 1000: the ELDC's
-*             -2 x 0.5 C_e VREF / C_top (design -15.6 mV) plus the switches' differential injection
-*   cm_mv     the common-mode change of the top plates over the same interval: design +65 mV
-*             ((70 fF x 0.5 V - 117.5 fF x 0.5 V + 53.25 fF x 1 V) / 454 fF, design/cdac.spice) plus
+*             -2 x 0.5 C_e VREF / C_top (design -16.1 mV) plus the switches' differential injection
+*   cm_mv     the common-mode change of the top plates over the same interval: design +70 mV
+*             ((70 fF x 0.5 V - 117.5 fF x 0.5 V + 57 fF x 1 V) / 472.5 fF, design/cdac.spice) plus
 *             the top-plate switches' charge injection
 
 VDD vdd 0 {vdd}

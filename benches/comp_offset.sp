@@ -3,8 +3,8 @@ comp_offset: comparator input-referred offset in its CDAC load, slow differentia
 * The cdac's bootstrapped top-plate switches (cdac_topsw, design/cdac.spice), driven from TRK through
 * the cdac's own kit cells (TRKT, TRKB, and RS = not (TRK or T1)), track VINP/VINN while TRK is high
 * and open at TRK's fall; each input then holds its charge on a cap_cmim
-* of C_top less the comparator's own input: 453.75 - 11.5 = 442.25 fF (17.117 um square: 1.5 fF/um2
-* x 17.117^2 + 0.04 fF/um x 4 x 17.117 = 442.2 fF), plus the cdac's estimated 10 fF of wiring.
+* of C_top less the comparator's own input: 472.5 - 11.5 = 461 fF (17.478 um square: 1.5 fF/um2
+* x 17.478^2 + 0.04 fF/um x 4 x 17.478 = 461.0 fF), plus the cdac's estimated 10 fF of wiring.
 * So the kickback and the switch's charge injection act on a floating node as they do in the loop;
 * the cdac's bottom-plate moves are common mode here and are left out (the full cdac costs about
 * 4 s of simulation a cycle at tt, this deck about 0.5 s).
@@ -42,8 +42,8 @@ XNRS rs0 trk t1 vdd vss sg13g2_nor2_2
 XBRS rs rs0 vdd vss sg13g2_buf_8
 XTOPP vdd vss vinp topp trkt trkb rs cdac_topsw
 XTOPN vdd vss vinn topn trkt trkb rs cdac_topsw
-XCTP topp vss cap_cmim w=17.117u l=17.117u
-XCTN topn vss cap_cmim w=17.117u l=17.117u
+XCTP topp vss cap_cmim w=17.478u l=17.478u
+XCTN topn vss cap_cmim w=17.478u l=17.478u
 * estimated wire load of the top-plate nets (as the cdac's Cw)
 Cwtp topp vss 10f
 Cwtn topn vss 10f

@@ -1,6 +1,6 @@
 comp_speed: comparator decision time at +-1 mV, reset time and power, in its CDAC top-plate load
 * Two comparators, one at +1 mV and one at -1 mV differential around the 0.30 V common mode. Each
-* input is held by a cap_cmim of the CDAC's top-plate capacitance (C_top = 454 fF per side: 17.34 um
+* input is held by a cap_cmim of the CDAC's top-plate capacitance (C_top = 472.5 fF per side: 17.695 um
 * square, 1.5 fF/um2 + 40 aF/um) and fed through a 1 kOhm rppd from the bench source, so kickback
 * moves the input as it does the floating top plate within one decision. CK comes through a kit
 * buf_2 from a pulse with 50 ps edges, as sar_ctrl's CMPCK does: four pulses of 1.5 ns with 1.0 ns
@@ -30,10 +30,10 @@ XRIP1 sip1 inp1 vss rppd w=1u l=3.85u b=0
 XRIN1 sin1 inn1 vss rppd w=1u l=3.85u b=0
 XRIP2 sip2 inp2 vss rppd w=1u l=3.85u b=0
 XRIN2 sin2 inn2 vss rppd w=1u l=3.85u b=0
-XCIP1 inp1 vss cap_cmim w=17.34u l=17.34u
-XCIN1 inn1 vss cap_cmim w=17.34u l=17.34u
-XCIP2 inp2 vss cap_cmim w=17.34u l=17.34u
-XCIN2 inn2 vss cap_cmim w=17.34u l=17.34u
+XCIP1 inp1 vss cap_cmim w=17.695u l=17.695u
+XCIN1 inn1 vss cap_cmim w=17.695u l=17.695u
+XCIP2 inp2 vss cap_cmim w=17.695u l=17.695u
+XCIN2 inn2 vss cap_cmim w=17.695u l=17.695u
 
 XC1 vddc vss inp1 inn1 ck1 outp1 outn1 rdy1 comparator
 XC2 vddc vss inp2 inn2 ck2 outp2 outn2 rdy2 comparator

@@ -27,9 +27,9 @@ top_settle: top-plate settling at the ends of the input range after the largest 
 *             differential charge injection and any input disturbance while they open (information);
 *             hold_mv the largest of the four
 * Row top_settle: err_mv <= 4 mV. The error left by a step of D[n] - D[n-1] adds that share of the
-* step to the residual-ELD term beta (VIN - DAC(D[n-1])); 4 mV is 0.85 % of the largest step (15 C_e:
-* 469 mV differential at the top plate) and 0.18 of the SAR LSB at the top plate (53.3 mV x C_S /
-* C_top = 22.0 mV).
+* step to the residual-ELD term beta (VIN - DAC(D[n-1])); 4 mV is 0.83 % of the largest step (15 C_e:
+* 482 mV differential at the top plate) and 0.19 of the SAR LSB at the top plate (53.3 mV x C_S /
+* C_top = 21.2 mV).
 
 VDD vdd 0 {vdd}
 VSS vss 0 0

@@ -1,8 +1,8 @@
 * cdac: SAR capacitor DAC with the charge-domain residual ELD compensation (ctdsm)
 *
-* Per side (p: TOPP, VINP, VLP; n: TOPN, VINN, VLN), C_u = 10 fF, C_e = 7.1 fF:
+* Per side (p: TOPP, VINP, VLP; n: TOPN, VINN, VLN), C_u = 10 fF, C_e = 7.6 fF:
 *   C_S    = 18.75 C_u = 187.5 fF: SAR groups of 4, 2 and 1 C_u and a fixed part of 11.75 C_u.
-*   C_ELDC = C_ESW + C_EF: C_ESW = 8-4-2-1 x C_e = 106.5 fF on the code before, C_EF fixed to VSS.
+*   C_ELDC = C_ESW + C_EF: C_ESW = 8-4-2-1 x C_e = 114.0 fF on the code before, C_EF fixed to VSS.
 * Sequence (doc/blocks.md):
 *   TRK high (track): TOPP/TOPN follow VINP/VINN (bootstrapped NMOS switches); every C_S bottom
 *     plate follows VLP/VLN (transmission gates); C_ESW bottom plates on the p side at VREF for
@@ -15,25 +15,25 @@
 * Each move acts on the difference exactly as the split-half mid-level scheme would (group k
 * steps TOPP - TOPN by 2^k C_u VREF / C_top, 2^k LSB referred to C_S), with a single reference level
 * per capacitor, so no capacitor is split and each has one switch pair. Only the common mode differs:
-* after the bottom plates move it is 0.30 V + (70 fF x 0.5 V - 117.5 fF x 0.5 V + 53.25 fF x 1 V) /
-* 454 fF = 0.365 V (V_L at 0.5 V, C_ESW at half its code on average), and each SAR move lowers it
-* by half its step, to 0.29 V at the least: the comparator's PMOS input pair works there.
+* after the bottom plates move it is 0.30 V + (70 fF x 0.5 V - 117.5 fF x 0.5 V + 57 fF x 1 V) /
+* 472.5 fF = 0.370 V (V_L at 0.5 V, C_ESW at half its code on average), and each SAR move lowers it
+* by half its step, to 0.30 V at the least: the comparator's PMOS input pair works there.
 * The residual ELD term: C_ESW moves from the code before to VREF, so TOPP - TOPN moves by
 * C_e VREF (15 - 2D[n-1]) / C_top, which referred to C_S is -beta DAC(D[n-1]) for
 * C_ESW VREF = 0.4 V (C_top - C_S).
 *
 * Capacitance arithmetic per side (schematic; cap_cmim 1.5 fF/um2 + 0.04 fF/um of perimeter):
 *   C_S     = 4 + 2 + 1 + 11.75 C_u                                    = 187.50 fF
-*   C_top   = (1 + beta) C_S, beta = 1.42                              = 453.75 fF
-*   C_ESW   = 0.4 V x (C_top - C_S) / VREF = 0.4 x 266.25 fF / 1.0 V   = 106.50 fF = 15 C_e
+*   C_top   = (1 + beta) C_S, beta = 1.52                              = 472.50 fF
+*   C_ESW   = 0.4 V x (C_top - C_S) / VREF = 0.4 x 285.00 fF / 1.0 V   = 114.00 fF = 15 C_e
 *   comparator input (estimate, see doc/failures/cdac-ctop-estimate.md) ~ 11.5 fF
 *   top-plate switch drain (junction 1.4 fF + overlap 1.2 fF, estimate)  ~  3 fF
 *   top-plate wiring (Cw element below, estimated wire load)            ~ 10 fF
-*   C_EF    = 453.75 - 187.5 - 106.5 - 11.5 - 3 - 10                  = 135.25 fF
-*   beta from the parts = (106.5 + 135.25 + 11.5 + 3 + 10) / 187.5 = 1.420
+*   C_EF    = 472.50 - 187.5 - 114.0 - 11.5 - 3 - 10                  = 146.50 fF
+*   beta from the parts = (114.0 + 146.5 + 11.5 + 3 + 10) / 187.5 = 1.520
 *   SAR LSB = C_u VREF / C_S = 10 fF x 1.0 V / 187.5 fF = 53.3 mV referred to C_S.
 * The comparator input and the wiring are estimates until the core is drawn and extracted; then C_EF
-* (not C_ESW) is trimmed so that C_top stays 454 fF, and C_ESW x VREF = 0.4 V x (C_top - C_S) holds.
+* (not C_ESW) is trimmed so that C_top stays 472.5 fF, and C_ESW x VREF = 0.4 V x (C_top - C_S) holds.
 * benches/cdac_step.sp measures beta and the ELD step on this schematic.
 *
 * Drivers: every switch gate is driven by a kit cell (sg13g2_stdcell, VDD supply), but the top-plate
@@ -120,41 +120,41 @@ XTNPF BPF TGN VLP VSS sg13_lv_nmos w=3u l=0.13u
 XTPPF BPF TGP VLP VDD sg13_lv_pmos w=6u l=0.13u
 XSNPF BPF RS VSS VSS sg13_lv_nmos w=3u l=0.13u
 
-* C_ESW bit 3: 8 C_e = 56.8 fF (cap_cmim 6.100 um square). Track: VREF for B3 = 1, VSS for 0;
+* C_ESW bit 3: 8 C_e = 60.8 fF (cap_cmim 6.313 um square). Track: VREF for B3 = 1, VSS for 0;
 * convert: VREF. A VREF/VSS inverter (PMOS 2 um, NMOS 0.6 um) whose input is high only in
 * track with B3 = 0: nor2(RS, B3).
 XGEP3 GEP3 RS B3 VDD VSS sg13g2_nor2_1
-XEP3 TOPP EP3 cap_cmim w=6.100u l=6.100u
+XEP3 TOPP EP3 cap_cmim w=6.313u l=6.313u
 XEPP3 EP3 GEP3 VREF VDD sg13_lv_pmos w=2u l=0.13u
 XENP3 EP3 GEP3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
-* C_ESW bit 2: 4 C_e = 28.4 fF (cap_cmim 4.298 um square). Track: VREF for B2 = 1, VSS for 0;
+* C_ESW bit 2: 4 C_e = 30.4 fF (cap_cmim 4.449 um square). Track: VREF for B2 = 1, VSS for 0;
 * convert: VREF. A VREF/VSS inverter (PMOS 1 um, NMOS 0.3 um) whose input is high only in
 * track with B2 = 0: nor2(RS, B2).
 XGEP2 GEP2 RS B2 VDD VSS sg13g2_nor2_1
-XEP2 TOPP EP2 cap_cmim w=4.298u l=4.298u
+XEP2 TOPP EP2 cap_cmim w=4.449u l=4.449u
 XEPP2 EP2 GEP2 VREF VDD sg13_lv_pmos w=1u l=0.13u
 XENP2 EP2 GEP2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* C_ESW bit 1: 2 C_e = 14.2 fF (cap_cmim 3.024 um square). Track: VREF for B1 = 1, VSS for 0;
+* C_ESW bit 1: 2 C_e = 15.2 fF (cap_cmim 3.130 um square). Track: VREF for B1 = 1, VSS for 0;
 * convert: VREF. A VREF/VSS inverter (PMOS 0.5 um, NMOS 0.3 um) whose input is high only in
 * track with B1 = 0: nor2(RS, B1).
 XGEP1 GEP1 RS B1 VDD VSS sg13g2_nor2_1
-XEP1 TOPP EP1 cap_cmim w=3.024u l=3.024u
+XEP1 TOPP EP1 cap_cmim w=3.130u l=3.130u
 XEPP1 EP1 GEP1 VREF VDD sg13_lv_pmos w=0.5u l=0.13u
 XENP1 EP1 GEP1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* C_ESW bit 0: 1 C_e = 7.1 fF (cap_cmim 2.123 um square). Track: VREF for B0 = 1, VSS for 0;
+* C_ESW bit 0: 1 C_e = 7.6 fF (cap_cmim 2.198 um square). Track: VREF for B0 = 1, VSS for 0;
 * convert: VREF. A VREF/VSS inverter (PMOS 0.5 um, NMOS 0.3 um) whose input is high only in
 * track with B0 = 0: nor2(RS, B0).
 XGEP0 GEP0 RS B0 VDD VSS sg13g2_nor2_1
-XEP0 TOPP EP0 cap_cmim w=2.123u l=2.123u
+XEP0 TOPP EP0 cap_cmim w=2.198u l=2.198u
 XEPP0 EP0 GEP0 VREF VDD sg13_lv_pmos w=0.5u l=0.13u
 XENP0 EP0 GEP0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * C_ELDC fixed part to VSS: C_top - C_S - C_ESW - comparator - switch - wire
-*   = 453.75 - 187.5 - 106.5 - 11.5 - 3 - 10 = 135.25 fF (cap_cmim 9.442 um square)
-XEFP TOPP VSS cap_cmim w=9.442u l=9.442u
+*   = 472.50 - 187.5 - 114.0 - 11.5 - 3 - 10 = 146.50 fF (cap_cmim 9.829 um square)
+XEFP TOPP VSS cap_cmim w=9.829u l=9.829u
 
 * ======================== n side (TOPN) ========================
 * top-plate switch, bootstrapped (cdac_topsw below)
@@ -210,41 +210,41 @@ XTNNF BNF TGN VLN VSS sg13_lv_nmos w=3u l=0.13u
 XTPNF BNF TGP VLN VDD sg13_lv_pmos w=6u l=0.13u
 XSNNF BNF RS VSS VSS sg13_lv_nmos w=3u l=0.13u
 
-* C_ESW bit 3: 8 C_e = 56.8 fF (cap_cmim 6.100 um square). Track: VSS for B3 = 1, VREF for 0
+* C_ESW bit 3: 8 C_e = 60.8 fF (cap_cmim 6.313 um square). Track: VSS for B3 = 1, VREF for 0
 * (the complement); convert: VREF. Inverter input high only in track with B3 = 1:
 * nor2b(A = RS, B_N = B3) = !RS & B3.
 XGEN3 GEN3 RS B3 VDD VSS sg13g2_nor2b_1
-XEN3 TOPN EN3 cap_cmim w=6.100u l=6.100u
+XEN3 TOPN EN3 cap_cmim w=6.313u l=6.313u
 XEPN3 EN3 GEN3 VREF VDD sg13_lv_pmos w=2u l=0.13u
 XENN3 EN3 GEN3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
-* C_ESW bit 2: 4 C_e = 28.4 fF (cap_cmim 4.298 um square). Track: VSS for B2 = 1, VREF for 0
+* C_ESW bit 2: 4 C_e = 30.4 fF (cap_cmim 4.449 um square). Track: VSS for B2 = 1, VREF for 0
 * (the complement); convert: VREF. Inverter input high only in track with B2 = 1:
 * nor2b(A = RS, B_N = B2) = !RS & B2.
 XGEN2 GEN2 RS B2 VDD VSS sg13g2_nor2b_1
-XEN2 TOPN EN2 cap_cmim w=4.298u l=4.298u
+XEN2 TOPN EN2 cap_cmim w=4.449u l=4.449u
 XEPN2 EN2 GEN2 VREF VDD sg13_lv_pmos w=1u l=0.13u
 XENN2 EN2 GEN2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* C_ESW bit 1: 2 C_e = 14.2 fF (cap_cmim 3.024 um square). Track: VSS for B1 = 1, VREF for 0
+* C_ESW bit 1: 2 C_e = 15.2 fF (cap_cmim 3.130 um square). Track: VSS for B1 = 1, VREF for 0
 * (the complement); convert: VREF. Inverter input high only in track with B1 = 1:
 * nor2b(A = RS, B_N = B1) = !RS & B1.
 XGEN1 GEN1 RS B1 VDD VSS sg13g2_nor2b_1
-XEN1 TOPN EN1 cap_cmim w=3.024u l=3.024u
+XEN1 TOPN EN1 cap_cmim w=3.130u l=3.130u
 XEPN1 EN1 GEN1 VREF VDD sg13_lv_pmos w=0.5u l=0.13u
 XENN1 EN1 GEN1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* C_ESW bit 0: 1 C_e = 7.1 fF (cap_cmim 2.123 um square). Track: VSS for B0 = 1, VREF for 0
+* C_ESW bit 0: 1 C_e = 7.6 fF (cap_cmim 2.198 um square). Track: VSS for B0 = 1, VREF for 0
 * (the complement); convert: VREF. Inverter input high only in track with B0 = 1:
 * nor2b(A = RS, B_N = B0) = !RS & B0.
 XGEN0 GEN0 RS B0 VDD VSS sg13g2_nor2b_1
-XEN0 TOPN EN0 cap_cmim w=2.123u l=2.123u
+XEN0 TOPN EN0 cap_cmim w=2.198u l=2.198u
 XEPN0 EN0 GEN0 VREF VDD sg13_lv_pmos w=0.5u l=0.13u
 XENN0 EN0 GEN0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * C_ELDC fixed part to VSS: C_top - C_S - C_ESW - comparator - switch - wire
-*   = 453.75 - 187.5 - 106.5 - 11.5 - 3 - 10 = 135.25 fF (cap_cmim 9.442 um square)
-XEFN TOPN VSS cap_cmim w=9.442u l=9.442u
+*   = 472.50 - 187.5 - 114.0 - 11.5 - 3 - 10 = 146.50 fF (cap_cmim 9.829 um square)
+XEFN TOPN VSS cap_cmim w=9.829u l=9.829u
 .ends cdac
 
 * cdac_topsw: one side's bootstrapped top-plate switch (design-review F1); cdac has two, and

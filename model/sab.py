@@ -11,8 +11,8 @@ class Sab:
     r_in: float = 5.0e3
     r1: float = 18.05e3
     r2: float = 303e3
-    c1: float = 2.64e-12
-    c2: float = 2.49e-12
+    c1: float = 2.46e-12
+    c2: float = 2.32e-12
 
     def scaled(self, res=1.0, cap=1.0):
         """The same filter with every resistor times res and every capacitor times cap."""

@@ -15,7 +15,7 @@ Run by `make sarq-plan`; the files say that they are generated.
 """
 from pathlib import Path
 
-BETA = 1.42            # the CDAC's design value (design/cdac.spice)
+BETA = 1.52            # the CDAC's design value (design/cdac.spice)
 LSB_MV = 800.0 / 15
 DAC8_MV = LSB_MV / 2   # DAC(8) = +26.67 mV
 T_CYCLE_NS = 25.0

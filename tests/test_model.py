@@ -18,10 +18,10 @@ from model.sab import FS, Sab, from_coefficients
 
 def test_sab_coefficients_of_the_present_filter():
     sab = Sab()
-    # C1 2.64 pF, C2 2.49 pF: the loop of commit 65afd58 (k1 1.73, k2 0.78, wp 0.1134) with C x0.86
-    assert sab.k1 == pytest.approx(1.73 / 0.86, rel=2e-3)
-    assert sab.k2 == pytest.approx(0.78 / 0.86 ** 2, rel=2e-3)
-    assert sab.wp == pytest.approx(0.1134 / 0.86, rel=2e-3)
+    # C1 2.46 pF, C2 2.32 pF, R_IN 5 k, R1 18.05 k, R2 303 k
+    assert sab.k1 == pytest.approx(2.155, rel=1e-3)
+    assert sab.k2 == pytest.approx(1.2134, rel=1e-3)
+    assert sab.wp == pytest.approx(0.14151, rel=1e-3)
 
 
 def test_from_coefficients_round_trip_without_damping():
@@ -163,8 +163,8 @@ def test_loop_refuses_nothing_after_skip():
 def test_kit_sizes_of_the_present_filter():
     assert rppd_length(5000) == pytest.approx(19.19, abs=0.01)
     assert rppd_length(151500, 0.5) == pytest.approx(298.07, abs=0.01)
-    assert cmim_side(2.49e-12) == pytest.approx(40.69, abs=0.01)
-    assert cmim_value(41.90) == pytest.approx(2.6401e-12, rel=1e-4)
+    assert cmim_side(2.32e-12) == pytest.approx(39.27, abs=0.01)
+    assert cmim_value(40.44) == pytest.approx(2.4596e-12, rel=1e-4)
     with pytest.raises(ValueError):
         cmim_side(9e-12)
 

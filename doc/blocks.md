@@ -67,7 +67,7 @@ the opposite Y to X (the cross-coupled branch). The current sum at X gives
 So k1 = 1/(R_IN C2 fs), k2 = 1/(R_IN C2 R1 C1 fs^2), wp = 1/(fs sqrt(R1 R2 C1 C2)) in the loop's
 normalised terms. The plan's k1 = 1.73, k2 = 0.78, wp = 0.1134 rad/sample at fs = 40 MHz and R_IN =
 5 kOhm gave C2 = 2.89 pF, R1 C1 = 55.5 ns, R2 = 303 kOhm, C1 = 3.07 pF, R1 = 18.05 kOhm (to commit
-65afd58). The loop is now centred on its slow corner (doc/failures/loop-slow-corner.md): both
-capacitors x0.86, C2 = 2.49 pF and C1 = 2.64 pF, so k1 = 2.01, k2 = 1.05, wp = 0.1318 at typical
-resistors and capacitors, with the CDAC's beta raised from 0.98 to 1.42 for the margin at ff_hot.
-C2 is 7 fF above C1 (1 - R1/R2): a damping term of 1.2 % of wp (3 fF before).
+65afd58). The loop is now centred on its slow corner (doc/failures/loop-slow-corner.md, attempt 2):
+C2 = 2.32 pF and C1 = 2.46 pF (about x0.80), so k1 = 2.16, k2 = 1.21, wp = 0.1415 at typical
+resistors and capacitors, with the CDAC's beta raised from 0.98 to 1.52 for the margin at ff_hot.
+C2 is 6.5 fF above C1 (1 - R1/R2): a damping term of 1.1 % of wp (3 fF at commit 65afd58).
