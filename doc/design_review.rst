@@ -17,8 +17,8 @@ One row block per finding of the project's reviews, with the failing case, its s
   plates saved.
 * **P1-P6**: the review of the landed design (commit 65afd58): its netlists and logic read, loop
   decks run at every corner and outside the configuration, the codes of ``loop_sine`` read with
-  other estimators. P5 is mended and P6 in part (``signoff/pending``, loop_ss_cold_margin); P1-P4
-  are not yet, and stand in ``signoff/pending``.
+  other estimators. P5 and P6 are mended (P6's row in CI, ``sndr_model`` at every corner, waits
+  for the model's bench); P1-P4 are not yet, and stand in ``signoff/pending``.
 
 Severity: *fails a row* (a row of the specification or of the project would fail), *no figure* (a
 row gives no value, so nothing can be signed off), *loses margin* (a row passes with less margin
@@ -245,9 +245,11 @@ the circuit of commit 617f087) and ``make sine-sweep`` (run outside CI, commit b
        constant about 1.2 times, and ``sndr_model`` adds noise and mismatch at the worst corner.
      - fails a row (``sndr_model`` at ss_cold)
      - The model's loop core (``model/``) built and set against the transistor runs at three corners;
-       C1 and C2 x0.86 and the CDAC's beta 0.98 -> 1.42, chosen in the model so that ss_cold reads
-       69.0 dB on long records while ff_hot with its loop gain x1.15 stays stable (V_L peak 209 mV)
-       (``doc/failures/loop-slow-corner.md``).
+       C1 2.46 pF and C2 2.32 pF (about x0.80) and the CDAC's beta 0.98 -> 1.52, chosen in the model
+       so that ss_cold reads 70.6 dB on long records while ff_hot with its loop gain x1.15 stays
+       stable (V_L peak 234 mV); on transistors ss_cold reads 76.61 and 69.72 dB on two tones
+       (``make sine-sweep``, commit 56ec2c3, schematic, noiseless; the first attempt read 66.14 dB
+       on one of them) (``doc/failures/loop-slow-corner.md``).
      - ``tests/test_model.py`` (the present loop: 67 dB or more at ss_cold, stable at ff_hot x1.15);
        ``make sine-sweep``: ``loop_sine`` on transistors at ss_cold (bins 3 and 7), ff_hot and tt
        over the band, outside CI (``doc/sine_sweep.md``); the model's ``sndr_model`` at every corner

@@ -77,11 +77,10 @@ Hann-windowed spectrum (doc/failures/sndr-estimator.md); the transient devices a
 | project: power_up_no_overload (<= 7), power_up_settled (<= 1 % FS), tt | 0; 0.21 | - | - | met |
 | project: sar_codes, sar_complete (0), sar_cmp_setup (>= 112 ps), ss_cold | - | 0, 0; 325 | - | met |
 
-SNDR against input frequency on transistors, outside CI (`make sine-sweep`, commit b6d98fc, the
-same circuit; doc/sine_sweep.md): 68.3-71.7 dB at tt over the band, 66.1 dB (234 kHz) and 71.8 dB
-(547 kHz) at ss_cold, 70.8 dB at ff_hot. The loop is centred on its slow corner
-(doc/failures/loop-slow-corner.md); 67 dB at ss_cold is not reached on every tone yet
-(signoff/pending, loop_ss_cold_margin).
+SNDR against input frequency on transistors, outside CI (`make sine-sweep`, commit 56ec2c3, the
+schematic, noiseless; doc/sine_sweep.md): 69.3-72.7 dB at tt over the band, 76.6 dB (234 kHz) and
+69.7 dB (547 kHz) at ss_cold, 71.8 dB at ff_hot. The loop is centred on its slow corner
+(doc/failures/loop-slow-corner.md).
 
 Run times of that CI verification and the cost of a cycle (wall time with 8 runs side by side;
 `scripts/bench_times.py`, which CI prints):

@@ -82,14 +82,14 @@ Too little beta leaves ff_hot unstable, too much over-compensates the slow corne
 window runs from about x1.35 to x1.65; x1.45 sits inside it. C x0.80 gains 1 dB at ss_cold but
 leaves a narrower window; R1 x0.9 gains 0.6 dB and gives up margin at ff_hot x1.30.
 
-## Fix
+## Attempt 1: C1 and C2 x0.86, beta 1.42 (commit b6d98fc)
 
 C1 and C2 x0.86 (C2 2.89 -> 2.49 pF, C1 3.07 -> 2.64 pF; R_IN, R1, R2 and the RDAC unchanged) and
 the CDAC's beta 0.98 -> 1.42 (C_top 371 -> 454 fF a side: C_ESW 73.5 -> 106.5 fF, C_e 4.9 -> 7.1
 fF; C_EF 85.75 -> 135.25 fF; C_S unchanged). Loop coefficients at typical resistors and capacitors:
 k1 1.73 -> 2.01, k2 0.78 -> 1.05, wp 0.1134 -> 0.1318 rad/sample.
 
-The present design in the model (`python3 -m model.loop_sine`, 2026-12-21):
+Attempt 1 in the model (`python3 -m model.loop_sine --design b6d98fc`, 2026-12-21):
 
 | corner | long records (dB) | V_L peak (mV) | loop_sine's record p10 / p50 / p90 (dB) |
 |---|---|---|---|
@@ -132,11 +132,11 @@ record: -89 and -82), while bins 5-14 stay at -86 to -103 dBFS; harmonics 2-4 of
 shaped noise climbs steeply over bins 12-16; in the bin-3 record it lies 11-13 dB higher in bins
 15-16 than in the bin-7 record (why the record of that tone holds more there is not found).
 
-## Attempts 2 and 3 (run, not landed)
+## Attempts 2 and 3
 
 Both move the zeros further up at the slow corner, in working copies of commit 1a432cc, and ran as
 `signoff sim` of `loop_sine` (2026-12-21, schematic, noiseless) after the CI verification of that
-commit; neither has been through CI, so the design stays that of attempt 1.
+commit, while attempt 1 was the committed design.
 
 - Attempt 2: C1 2.46 pF, C2 2.32 pF (x0.80 of commit 65afd58's), beta 1.52 (C_e 7.6 fF, C_EF
   146.5 fF, C_top 472.5 fF); k1 2.16, k2 1.21, wp 0.1415 at typical. Model: ss_cold 70.0 dB on
@@ -144,7 +144,7 @@ commit; neither has been through CI, so the design stays that of attempt 1.
 - Attempt 3: attempt 2 with R1 x0.9 (16.25 kOhm) and beta 1.57 (C_e 7.85 fF, C_EF 152.1 fF).
   Model: ss_cold 71.1 dB, ff_hot x1.15 V_L peak 222 mV, x1.30 463 mV, V_L peak 206 mV at ss_cold.
 
-| corner | bin | attempt 1 (landed) | attempt 2 | attempt 3 |
+| corner | bin | attempt 1 | attempt 2 | attempt 3 |
 |---|---|---|---|---|
 | ss_cold | 3 | 66.14 | 76.61 (76.49-76.61) | 68.36 (68.36-68.42) |
 | ss_cold | 7 | 71.78 | 69.72 (69.68-69.72) | 72.08 (72.07-72.08) |
@@ -154,9 +154,52 @@ commit; neither has been through CI, so the design stays that of attempt 1.
 Both attempts read more than 67 dB at ss_cold on both tones (attempt 2: 76.61 and 69.72 dB;
 attempt 3: 68.36 and 72.08 dB), where attempt 1 reads 66.14 on bin 3. The records still spread by
 several dB from one tone to the next (attempt 2's bin 3 against its bin 7: 6.9 dB), as the model's
-records do, so two tones a corner rank the attempts only roughly. Next: attempt 2 (of the two
-the better at ss_cold with its two tones' noise averaged, 71.9 dB against 69.8, and at ff_hot on
-transistors, with less beta and a smaller V_L peak at ss_cold in the model, 160 mV against 206)
-through the sweep and CI, with its cdac_step, sarq and top_settle at every corner; pending,
-loop_ss_cold_margin.
+records do, so two tones a corner rank the attempts only roughly. Attempt 2 was taken: of the
+two it is the better at ss_cold with its two tones' noise averaged (71.9 dB against 69.8) and at
+ff_hot on transistors, with less beta and a smaller V_L peak at ss_cold in the model (160 mV
+against 206).
+
+## Fix: attempt 2 (commit 56ec2c3)
+
+C1 2.46 pF, C2 2.32 pF (about x0.80 of commit 65afd58's; R_IN, R1, R2 and the RDAC unchanged) and
+the CDAC's beta 1.52 (C_top 472.5 fF a side: C_ESW 114 fF, C_e 7.6 fF; C_EF 146.5 fF; C_S
+unchanged). Loop coefficients at typical resistors and capacitors: k1 2.16, k2 1.21, wp 0.1415
+rad/sample (1.73, 0.78, 0.1134 at commit 65afd58).
+
+Block runs on the schematic (`signoff sim`, 2026-12-21): cdac_step beta 1.5136 / 1.5037 / 1.5265
+at tt / ss_cold / ff_hot, su2n_mv -84.87 / -85.20 / -84.44; top_settle 0.106 mV at ss_cold;
+comp_speed at tt 0.394 ns at 1 mV; the SAR LSB at the top plate 21.2 mV; the sarq plan
+regenerated for beta 1.52.
+
+The model with those betas (`python3 -m model.loop_sine`, and `--gain 1.15`, `--gain 1.30` at
+ff_hot, 2026-12-21):
+
+| corner | long records (dB) | V_L peak (mV) | loop_sine's record p10 / p50 / p90 (dB) |
+|---|---|---|---|
+| tt | 71.92 | 176 | 70.57 / 73.51 / 75.86 |
+| ss_cold | 70.63 | 172 | 68.52 / 71.65 / 74.00 |
+| ff_hot | 70.65 | 183 | 68.69 / 71.24 / 74.62 |
+| ff_hot, loop gain x1.15 | 71.50 | 234 | 68.30 / 71.79 / 75.26 |
+| ff_hot, loop gain x1.30 | 71.48 | 541 | 69.90 / 72.37 / 75.87 |
+
+`make sine-sweep` on commit 56ec2c3 (2026-12-21, schematic, noiseless; doc/sine_sweep.md) against
+the model's records of the same tone and corner (40 phases, fixed seed):
+
+| corner | bin | transistors (dB) | over 8 starts (dB) | V_L peak (mV) | model p10 / p50 / p90 (dB) |
+|---|---|---|---|---|---|
+| tt | 1 | 69.96 | 69.96-70.09 | 105 | 68.55 / 71.97 / 75.29 |
+| tt | 3 | 72.57 | 72.48-72.57 | 110 | 70.57 / 73.51 / 75.86 |
+| tt | 7 | 71.88 | 71.88-71.96 | 139 | 69.98 / 71.59 / 74.66 |
+| tt | 11 | 72.70 | 72.70-72.98 | 159 | 70.32 / 71.68 / 74.25 |
+| tt | 15 | 69.31 | 69.23-69.31 | 190 | 69.89 / 71.62 / 73.89 |
+| ss_cold | 3 | 76.61 | 76.49-76.61 | 95 | 68.52 / 71.65 / 74.00 |
+| ss_cold | 7 | 69.72 | 69.68-69.72 | 110 | 68.38 / 70.22 / 72.27 |
+| ff_hot | 3 | 71.78 | 71.69-71.78 | 140 | 68.69 / 71.24 / 74.62 |
+
+ss_cold reads 76.61 and 69.72 dB on its two tones, over the 67 dB aimed at, and every tone at
+every corner reads 69.2 dB or more (attempt 1: 66.14 dB at ss_cold on bin 3, 68.31 dB at tt on
+bin 1). Over the five tt tones the transistor loop reads 0.8 dB under the model's medians (1.6 dB
+for attempt 1); ss_cold's bin-3 record lies above the model's 90th percentile, bin 15 at tt 0.7
+dB under its 10th. ff_hot with its loop gain raised 15 % stays stable in the model (V_L peak 234
+mV); at x1.30 the peak reaches 541 mV, so the margin left for gain beyond 15 % is small.
 
