@@ -96,6 +96,37 @@ row at ff_hot; here it is set against the hot crossings.
 | pd | ff_lv_hot | B | i_ua 5.64 (i_vdd_ua 4.53, i_vref_ua 1.11) | pd_current <= 10: met |
 | pd | ff_rcwcs_hot | B | i_ua 5.45 (i_vdd_ua 5.44, i_vref_ua 0.01) | pd_current <= 10: met |
 
+## Runs of 2026-12-21: the loop re-centred
+
+`make crossed` on commit cee9657 (2026-12-21, 16:08-16:29 UTC, schematic, nominal sample): the loop
+centred on its slow corner (C1 2.46 pF, C2 2.32 pF, the CDAC's beta 1.52 with C_top 472.5 fF;
+doc/failures/loop-slow-corner.md), every other block as in the runs above but for the mends they
+name. Every run finished.
+
+| bench | ff_lv_hot | ss_hv_cold | ss_rcbcs_cold | ff_rcwcs_hot | sf_lv_hot | fs_lv_cold |
+|---|---|---|---|---|---|---|
+| ota_loop pm_deg | 90.2 | 88.4 | 91.6 | 88.9 | 92.0 | 90.1 |
+| ota_loop cm_pm_deg | 82.2 | 80.6 | 77.2 | 84.3 | 83.2 | 78.8 |
+| ota_loop sat_margin_mv | 67.2 | 262.7 | 69.1 | 65.9 | 69.0 | 93.2 |
+| ota_loop a0_db | **48.5** | 53.7 | 53.4 | **49.1** | **48.3** | 53.7 |
+| bias_start t_us | 0.164 | 0.111 | 0.210 | 0.116 | 0.171 | 0.120 |
+| bias_start i_ua | 44.0 | 25.3 | 24.6 | 42.9 | 42.7 | 22.8 |
+| comp_speed t_dec_ns | 0.407 | 0.368 | 0.610 | 0.295 | 0.482 | 0.499 |
+| cdac_step beta | 1.516 | 1.512 | 1.526 | 1.504 | 1.515 | 1.514 |
+| cdac_step su2n_mv | -84.80 | -84.92 | -84.46 | -85.21 | -84.82 | -84.86 |
+| rdac_unit delay_ns | 4.80 | 4.74 | 4.27 | 5.28 | 4.81 | 4.70 |
+| pd i_ua | 5.62 | - | - | 5.43 | - | - |
+
+Against the rows: ota_pm (>= 55 deg), ota_cm_pm (>= 45 deg), ota_sat_margin (>= 50 mV),
+bias_startup_time (<= 1 us), bias_started (>= 1 uA) and pd_current (<= 10 uA) are met at every
+crossing; ota_a0 (>= 50 dB) is missed at the three hot crossings, as at ff_hot (signoff/pending).
+beta stays within 1.504-1.526 (1.504-1.527 at the locked corners), so the residual compensation
+holds its design value across the crossings. The comparator decides within 0.30-0.61 ns at 1 mV.
+The RDAC unit's delay still reaches 5.28 ns at ff_rcwcs_hot. No block stopped working, and no row
+was missed but ota_a0. comp_speed ran with the comparator of commit cee9657 (RDY = nand of the
+latch nodes); rdac_step, top_settle, sarq, the loop decks and comp_offset did not run at the
+crossings.
+
 ## What the crossings found
 
 - **ota_sat_margin missed** in run A at ff_lv_hot (47.2 mV) and ff_rcwcs_hot (46.2 mV), both at the
