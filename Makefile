@@ -11,6 +11,9 @@
 #                     failures = 0 and x_outputs = 0
 #   make logic-check  ngspice check at tt of both views (benches/logic_cells_check.sp): the kit
 #                     cells at transistor level, and the d_cosim view in the same stimulus
+#   make logic-sta    OpenSTA of the synthesised netlist with rtl/sar_ctrl.sdc at the kit's slow
+#                     and fast Liberty (build/logic/sta/); fails unless OpenSTA ran at both and
+#                     every constrained path has a slack of 0 or more; not part of make test
 # =============================================================================================
 PDK_ROOT ?= /opt/pdk
 LOGIC_DIR    := build/logic
@@ -19,14 +22,20 @@ LOGIC_LIB    := $(LOGIC_SC)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 LOGIC_SPICE  := $(LOGIC_SC)/spice/sg13g2_stdcell.spice
 LOGIC_VMODEL := $(LOGIC_SC)/verilog/sg13g2_stdcell.v $(LOGIC_SC)/verilog/sg13g2_udp.v
 LOGIC_INIT   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+LOGIC_IVFLAGS := -gno-specify $(addprefix -l ,$(LOGIC_VMODEL))
+LOGIC_LIB_slow := $(LOGIC_SC)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+LOGIC_LIB_fast := $(LOGIC_SC)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
-.PHONY: logic logic-test logic-check
+.PHONY: logic logic-test logic-check logic-sta
 
 logic: $(LOGIC_DIR)/sar_ctrl.vvp $(LOGIC_DIR)/sar_ctrl_cells.spice
 
+# The RTL instantiates kit cells. Their Verilog models are read as libraries, so only the cells
+# used are elaborated and sar_ctrl stays the one top module that d_cosim takes. Their specify
+# blocks (zero delays, some of a form Icarus refuses) are left out, as in the gate-level test.
 $(LOGIC_DIR)/sar_ctrl.vvp: rtl/sar_ctrl.sv
 	mkdir -p $(LOGIC_DIR)
-	iverilog -g2012 -o $@ rtl/sar_ctrl.sv
+	iverilog -g2012 $(LOGIC_IVFLAGS) -s sar_ctrl -o $@ rtl/sar_ctrl.sv
 
 $(LOGIC_DIR)/sar_ctrl_cells.spice: rtl/sar_ctrl.sv scripts/synth_sar_ctrl.tcl scripts/yosys_json_to_spice.py
 	mkdir -p $(LOGIC_DIR)
@@ -37,7 +46,8 @@ $(LOGIC_DIR)/sar_ctrl_cells.spice: rtl/sar_ctrl.sv scripts/synth_sar_ctrl.tcl sc
 
 logic-test: $(LOGIC_DIR)/sar_ctrl_cells.spice
 	mkdir -p $(LOGIC_DIR)
-	iverilog -g2012 -o $(LOGIC_DIR)/tb_sar_ctrl_rtl.vvp tests/logic/tb_sar_ctrl.sv rtl/sar_ctrl.sv
+	iverilog -g2012 $(LOGIC_IVFLAGS) -o $(LOGIC_DIR)/tb_sar_ctrl_rtl.vvp tests/logic/tb_sar_ctrl.sv \
+	  rtl/sar_ctrl.sv
 	vvp -n $(LOGIC_DIR)/tb_sar_ctrl_rtl.vvp > $(LOGIC_DIR)/tb_sar_ctrl_rtl.log; rc=$$?; \
 	  cat $(LOGIC_DIR)/tb_sar_ctrl_rtl.log; test $$rc -eq 0
 	grep -qx 'failures = 0' $(LOGIC_DIR)/tb_sar_ctrl_rtl.log
@@ -67,6 +77,26 @@ logic-check: logic
 	cd $(LOGIC_DIR)/run_cosim && PDK=ihp-sg13g2 ngspice -b logic_cosim_check.sp \
 	  > run.log 2>&1; rc=$$?; grep -E '^(FAIL|failures|t_|cmpck_|supply_)' run.log; test $$rc -eq 0
 	grep -qx 'failures = 0' $(LOGIC_DIR)/run_cosim/run.log
+
+# A log without both slack figures fails too (OpenSTA stops a script at its first error), and so
+# does a constraint that names nothing or leaves a register unclocked.
+logic-sta: $(LOGIC_DIR)/sar_ctrl_cells.spice
+	rm -rf $(LOGIC_DIR)/sta
+	mkdir -p $(LOGIC_DIR)/sta
+	for pair in slow:$(LOGIC_LIB_slow) fast:$(LOGIC_LIB_fast); do \
+	  corner=$${pair%%:*}; log=$(LOGIC_DIR)/sta/sta_$$corner.log; \
+	  CORNER=$$corner LIB=$${pair#*:} NETLIST=$(LOGIC_DIR)/sar_ctrl_mapped.v \
+	    SDC=rtl/sar_ctrl.sdc OUTDIR=$(LOGIC_DIR)/sta sta -no_init -no_splash -exit scripts/sta_sar_ctrl.tcl \
+	    > $$log 2>&1 || { cat $$log; echo "logic-sta: OpenSTA failed at $$corner"; exit 1; }; \
+	  grep -E '^(logic_sta|setup_slack_ns|hold_slack_ns|sdc_problems|unconstrained)' $$log; \
+	  grep -qx 'sdc_problems = 0' $$log || { echo "logic-sta: constraint problems at $$corner"; exit 1; }; \
+	  for figure in setup_slack_ns hold_slack_ns; do \
+	    value=$$(sed -n "s/^$$figure = //p" $$log); \
+	    if [ -z "$$value" ]; then echo "logic-sta: no $$figure at $$corner"; exit 1; fi; \
+	    awk -v v="$$value" 'BEGIN { exit !(v >= 0 && v < 1e6) }' || \
+	      { echo "logic-sta: $$figure = $$value at $$corner"; exit 1; }; \
+	  done; \
+	done
 # end of logic
 # =============================================================================================
 

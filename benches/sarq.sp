@@ -57,15 +57,15 @@ VCOND1 cvdd 0 {vdd}
 .option reltol=1e-3 abstol=1e-10 vntol=1e-5
 .control
 save v(gclk) v(xq.rdy) v(q3) v(q2) v(q1) v(q0) v(cvdd)
-* the bit flops' D and CLK pins (nets of build/logic/sar_ctrl_cells.spice: CMP is xq.outp, n30 its
+* the bit flops' D and CLK pins (nets of build/logic/sar_ctrl_cells.spice: CMP is xq.outp, cmp_n its
 * inverted copy for the SU flops, ck_b3..ck_q the gated RDY clocks; ctdsm/sarq_figures.py checks
 * these names against the netlist and fails if the synthesis renamed them)
-save v(xq.outp) v(xq.xlogic.n30) v(xq.xlogic.ck_b3) v(xq.xlogic.ck_b2) v(xq.xlogic.ck_b1) v(xq.xlogic.ck_q)
+save v(xq.outp) v(xq.xlogic.cmp_n) v(xq.xlogic.ck_b3) v(xq.xlogic.ck_b2) v(xq.xlogic.ck_b1) v(xq.xlogic.ck_q)
 tran 0.2n 1.83u 0 50p
 rusage trantime traniter tranpoints
 let cv = v(cvdd)[0]
 echo "$&cv" > sarq_conditions.txt
 wrdata sarq.txt v(gclk) v(xq.rdy) v(q3) v(q2) v(q1) v(q0)
-wrdata sarq_setup.txt v(xq.outp) v(xq.xlogic.n30) v(xq.xlogic.ck_b3) v(xq.xlogic.ck_b2) v(xq.xlogic.ck_b1) v(xq.xlogic.ck_q)
+wrdata sarq_setup.txt v(xq.outp) v(xq.xlogic.cmp_n) v(xq.xlogic.ck_b3) v(xq.xlogic.ck_b2) v(xq.xlogic.ck_b1) v(xq.xlogic.ck_q)
 .endc
 .end

@@ -28,7 +28,7 @@ CELLS = Path(__file__).resolve().parent.parent / "build" / "logic" / "sar_ctrl_c
 # sarq_setup.txt: the bit flops' D and CLK pins, as the deck saves them. SETUP_NETS maps each saved
 # column to its net in the cells netlist; cmp_flops() checks that these are the nets the flops use.
 SETUP_COLUMNS = ["cmp", "cmp_n", "ck_b3", "ck_b2", "ck_b1", "ck_q"]
-SETUP_NETS = {"CMP": "cmp", "n30": "cmp_n", "ck_b3": "ck_b3", "ck_b2": "ck_b2", "ck_b1": "ck_b1", "ck_q": "ck_q"}
+SETUP_NETS = {"CMP": "cmp", "cmp_n": "cmp_n", "ck_b3": "ck_b3", "ck_b2": "ck_b2", "ck_b1": "ck_b1", "ck_q": "ck_q"}
 GATED_CLOCKS = ["ck_b3", "ck_b2", "ck_b1", "ck_q"]       # decisions 1-4
 
 

@@ -22,6 +22,9 @@
 //     RDY is low holds the step pointer, an AND with RDY makes the gated clock): the pointer flops
 //     change only while RDY is high, the latches pass the change only while RDY is low, so no
 //     gated clock can pulse. Their D input is CMP straight (no enable mux in the data path).
+//     The latches and the AND gates are kit cells instantiated by name and kept through
+//     synthesis, so that no pass can merge or restructure them (rtl/sar_ctrl.sdc names their
+//     pins).
 //   * CMPCK is one read-once AND of its inputs (each input appears once, with one polarity), so a
 //     single input change cannot glitch it; the inputs that change together (CLK falling with the
 //     SAR reset behind it) all drive it to 0.
@@ -105,27 +108,22 @@ module sar_ctrl (
     end
   end
 
-  // Pointer as seen while RDY is high: latches transparent while RDY is low.
-  logic l1, l2, l3;
+  // Pointer as seen while RDY is high: kit latches, transparent while RDY is low and cleared by the
+  // SAR reset
+  logic sar_rst_n;
+  logic l1, l2, l3, l1_n, l2_n, l3_n;
+  always_comb sar_rst_n = ~sar_rst;
 
-  always_latch begin
-    if (sar_rst) begin
-      l1 = 1'b0;
-      l2 = 1'b0;
-      l3 = 1'b0;
-    end else if (!RDY) begin
-      l1 = p1;
-      l2 = p2;
-      l3 = p3;
-    end
-  end
+  (* keep *) sg13g2_dllr_1 latch_1 (.Q(l1), .Q_N(l1_n), .D(p1), .GATE_N(RDY), .RESET_B(sar_rst_n));
+  (* keep *) sg13g2_dllr_1 latch_2 (.Q(l2), .Q_N(l2_n), .D(p2), .GATE_N(RDY), .RESET_B(sar_rst_n));
+  (* keep *) sg13g2_dllr_1 latch_3 (.Q(l3), .Q_N(l3_n), .D(p3), .GATE_N(RDY), .RESET_B(sar_rst_n));
 
   // Gated RDY clocks, one per decision: step 1 stores b3, step 2 b2, step 3 b1, step 4 the code.
   logic ck_b3, ck_b2, ck_b1, ck_q;
-  assign ck_b3 = RDY & ~l1;
-  assign ck_b2 = RDY & l1 & ~l2;
-  assign ck_b1 = RDY & l2 & ~l3;
-  assign ck_q  = RDY & l3;
+  (* keep *) sg13g2_and2_1 gate_b3 (.X(ck_b3), .A(RDY), .B(l1_n));
+  (* keep *) sg13g2_and3_1 gate_b2 (.X(ck_b2), .A(RDY), .B(l1), .C(l2_n));
+  (* keep *) sg13g2_and3_1 gate_b1 (.X(ck_b1), .A(RDY), .B(l2), .C(l3_n));
+  (* keep *) sg13g2_and2_1 gate_q (.X(ck_q), .A(RDY), .B(l3));
 
   // ---------------------------------------------------------------- bits and cdac group moves
   // SDk holds the bit (the bit is 1: SD), SUk its complement; both are 0 until the bit is stored.
@@ -140,13 +138,17 @@ module sar_ctrl (
   logic clr;
   always_comb clr = sar_rst | (done & ~RDY);
 
+  // Decision inverted for the SU flops, as a named cell whose output a bench can probe
+  logic cmp_n;
+  (* keep *) sg13g2_inv_1 cmp_inv (.Y(cmp_n), .A(CMP));
+
   always_ff @(posedge ck_b3 or posedge clr) begin
     if (clr) begin
       SD2 <= 1'b0;
       SU2 <= 1'b0;
     end else begin
       SD2 <= CMP;
-      SU2 <= ~CMP;
+      SU2 <= cmp_n;
     end
   end
 
@@ -156,7 +158,7 @@ module sar_ctrl (
       SU1 <= 1'b0;
     end else begin
       SD1 <= CMP;
-      SU1 <= ~CMP;
+      SU1 <= cmp_n;
     end
   end
 
@@ -166,7 +168,7 @@ module sar_ctrl (
       SU0 <= 1'b0;
     end else begin
       SD0 <= CMP;
-      SU0 <= ~CMP;
+      SU0 <= cmp_n;
     end
   end
 

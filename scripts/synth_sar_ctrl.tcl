@@ -22,6 +22,9 @@ opt_clean
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean
 check -assert
+# The kit cells that the RTL instantiates by name (kept) must come through: the constraints and the
+# sarq bench name them.
+select -assert-count 8 sar_ctrl/c:latch_* sar_ctrl/c:gate_* sar_ctrl/c:cmp_inv
 tee -o $out/sar_ctrl_stat.txt stat -liberty $lib
 write_json $out/sar_ctrl_mapped.json
 write_verilog -noattr $out/sar_ctrl_mapped.v

@@ -172,8 +172,8 @@ def test_cmp_setup_missing_clock_fails():
 
 
 NETLIST = """.subckt sar_ctrl CLK PD RDY CMP BPD
-X1 n30 CMP VDD VSS sg13g2_inv_1
-X2 SU2 ck_b3 n30 n53 VDD VSS sg13g2_dfrbpq_1
+X1 cmp_n CMP VDD VSS sg13g2_inv_1
+X2 SU2 ck_b3 cmp_n n53 VDD VSS sg13g2_dfrbpq_1
 X3 SD2 ck_b3 CMP n53 VDD VSS sg13g2_dfrbpq_1
 X4 SD1 ck_b2 CMP n53 VDD VSS sg13g2_dfrbpq_1
 X5 SD0 ck_b1 CMP n53 VDD VSS sg13g2_dfrbpq_1
@@ -192,7 +192,7 @@ def test_cmp_flops_reads_the_netlist():
 
 def test_cmp_flops_renamed_net_or_missing_clock_fails():
     with pytest.raises(m.MeasureError):
-        s.cmp_flops(NETLIST.replace("n30", "n31"))  # the deck saves n30 only
+        s.cmp_flops(NETLIST.replace("cmp_n", "n31"))  # the deck saves cmp_n only
     with pytest.raises(m.MeasureError):
         s.cmp_flops(NETLIST.replace("X5 SD0 ck_b1 CMP", "X5 SD0 ck_b1 SD1"))
     with pytest.raises(m.MeasureError):

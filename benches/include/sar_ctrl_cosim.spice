@@ -1,29 +1,24 @@
-* sar_ctrl, RTL view for the loop transients: rtl/sar_ctrl.sv compiled by Icarus (`make logic`
-* writes $ROOT/build/logic/sar_ctrl.vvp) and run inside ngspice by the XSPICE d_cosim model.
-* Same ports, in the same order, as the synthesised view build/logic/sar_ctrl_cells.spice.
+* sar_ctrl, RTL view for the loop transients
+* rtl/sar_ctrl.sv and the kit cells that it instantiates, compiled by Icarus (`make logic` writes
+* $ROOT/build/logic/sar_ctrl.vvp, reading the kit's Verilog models as libraries and without their
+* specify blocks, so that sar_ctrl stays the only top module), run inside ngspice by the XSPICE
+* d_cosim model. Same ports, in the same order, as the synthesised view
+* build/logic/sar_ctrl_cells.spice.
 *
 * One input vector and one output vector (d_cosim with Icarus on this machine): the vectors
 * follow the module's input and output ports in their declared order.
 *
-* Delays, all set here (none left at the XSPICE 1 ns defaults). The figures come from the
-* synthesised kit cells at transistor level, tt 1.2 V 27 C, schematic, in
-* benches/logic_cells_check.sp (conversion 38, each output loaded by a kit inverter and 5 fF; run
-* with reltol 1e-4):
-*   RDY rise -> CMPCK fall 216 ps, RDY fall -> CMPCK rise 253 ps (decisions 1-3),
-*   RDY rise -> CMPCK fall 266 ps (fourth decision, through done),
-*   BPD rise -> CMPCK rise 529 ps (BPD 0.1 ns after CLK: includes the release of the SAR reset),
-*   CMPCK 10-90 % rise 277 ps, 90-10 % fall 89 ps, RDY rise -> SU2 rise 350 ps.
-* The Verilog has no delays, so every path gets the same bridge delays; they are set from the
-* path that closes the comparator loop (RDY -> CMPCK):
+* Delays, all set here (none left at the XSPICE 1 ns defaults). The Verilog has no delays, so every
+* path gets the same bridge delays. They are set from the path that closes the comparator loop
+* (RDY -> CMPCK), as the synthesised kit cells give it at tt in benches/logic_cells_check.sp
+* (doc/logic_timing.md lists the cells' delays and their run):
 *   adc_bridge 10 ps (input pin charging),
 *   d_cosim 150 ps (gate delays),
 *   dac_bridge ramps (0 -> 100 %) of 190 ps rising and 110 ps falling; half of each ramp adds to the
-*   50 % delay: RDY -> CMPCK is then 10 + 150 + 95 = 255 ps rising (cells 253) and
-*   10 + 150 + 55 = 215 ps falling (cells 216). The rising ramp is sharper than the cells' (a
-*   190 ps ramp is 152 ps from 10 to 90 %, the nor3 output 277 ps): the delay is kept, not the edge.
-* Paths through flops (SU/SD: 350 ps in the cells) come out about 0.1 ns early here, and BPD ->
-* CMPCK right after CLK rises about 0.3 ns early; the SAR time budget is judged on the cell view
-* (sarq bench), not on this one.
+*   50 % delay: RDY -> CMPCK is then 10 + 150 + 95 = 255 ps rising and 10 + 150 + 55 = 215 ps
+*   falling. The rising ramp is sharper than the cells' nor3 output: the delay is kept, not the edge.
+* Paths through flops (SU/SD) and BPD -> CMPCK right after CLK rises come out earlier here than in
+* the cells; the SAR time budget is judged on the cell view (sarq bench), not on this one.
 * The outputs swing from 0 to {vdd} against ground (VSS is 0 V in every bench); VDD and VSS are
 * ports only so that both views are called alike.
 
