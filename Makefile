@@ -79,7 +79,7 @@ logic-check: logic
 	grep -qx 'failures = 0' $(LOGIC_DIR)/run_cosim/run.log
 
 # A log without both slack figures fails too (OpenSTA stops a script at its first error), and so
-# does a constraint that names nothing or leaves a register unclocked.
+# do a constraint that names nothing, a register left unclocked and a corner with no timed path.
 logic-sta: $(LOGIC_DIR)/sar_ctrl_cells.spice
 	rm -rf $(LOGIC_DIR)/sta
 	mkdir -p $(LOGIC_DIR)/sta

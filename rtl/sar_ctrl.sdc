@@ -13,10 +13,10 @@
 #   first_decision  CLK rise to the window's first RDY rise
 #   cmp_hold        RDY rise to CMP falling with the comparator's reset
 if {[llength [get_libs -quiet *slow*]] && ![llength [get_libs -quiet *fast*]]} {
-  set rdy_high 0.90
-  set rdy_low 1.37
-  set first_decision 2.12
-  set cmp_hold 0.77
+  set rdy_high 0.91
+  set rdy_low 1.26
+  set first_decision 2.04
+  set cmp_hold 0.69
 } else {
   set rdy_high 0.38
   set rdy_low 0.52
@@ -48,7 +48,8 @@ set_load 0.010 [all_outputs]
 # CMP settles no later than RDY rises (no lead is credited) and holds until the comparator resets
 set_input_delay -clock rdy -max 0.0 [get_ports CMP]
 set_input_delay -clock rdy -min $cmp_hold [get_ports CMP]
-# BPD rises after CLK, through TRK and the cdac; PD changes while the clock gate holds CLK low
+# BPD rises after CLK, through TRK and the cdac; PD is released only while the clock gate holds
+# CLK low
 set_input_delay -clock clk 0.0 [get_ports {PD BPD}]
 
 # Outputs: each must settle before the next edge of the clock that launches it
@@ -64,8 +65,9 @@ set_multicycle_path 0 -setup -from [get_ports CMP]
 set_multicycle_path -1 -hold -from [get_ports CMP]
 
 # CLK to RDY: the SAR reset, released as CLK rises, and RSTL, released by a CLK register, must
-# reach the RDY registers and latches before the window's first decision clocks them. They are
-# held in reset until then, so the crossing has no hold check.
+# reach the RDY registers and the pointer latches' reset pins (no CLK arc reaches a latch gate)
+# before the window's first decision clocks them. They are held in reset until then, so the
+# crossing has no hold check.
 set_max_delay $first_decision -ignore_clock_latency -from [get_clocks clk] -to [get_clocks rdy]
 set_false_path -hold -from [get_clocks clk] -to [get_clocks rdy]
 

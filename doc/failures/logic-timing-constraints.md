@@ -18,7 +18,12 @@ and `clr` are resets made from clocks, and CMPCK and TRK are clocks used as data
 Fix: the pointer latches, the four RDY gates and the CMP inverter are kit cells instantiated by
 name in the RTL and kept by synthesis. The latches (sg13g2_dllr_1) are gated by RDY alone and
 take the SAR reset at their reset pin, so no CLK arc reaches a latch gate. `rtl/sar_ctrl.sdc`
-times CMP against the same RDY edge (multicycle 0 for setup, -1 for hold), gives RDY the period
-of its shortest decision loop at the fast corner, bounds the CLK to RDY crossings (the resets
-released by CLK) without a hold check, and bounds CMPCK and TRK as outputs. `make logic-sta` runs
-it at the slow and fast Liberty (doc/logic_timing.md).
+times CMP against the same RDY edge (multicycle 0 for setup, -1 for hold), gives RDY the period of
+its shortest decision loop (at the fast corner the fast loop, at the slow corner the slow one,
+from sarq runs at each Liberty view's supply and temperature), bounds the CLK to RDY crossings
+(the resets released by CLK) without a hold check, and bounds CMPCK and TRK as outputs.
+
+Checked: `make logic-sta` finds no negative slack at the slow or the fast Liberty and no
+unconstrained endpoint (OpenSTA 3.1.0, 2026-12-21; doc/logic_timing.md). sarq at ss_cold on the
+new netlist reads spare_ns 3.175, code_errors 0, incomplete 0 and cmp_setup_ps 329.3 (schematic,
+2026-12-21); doc/results.md has 2.837 ns of spare for the netlist before (CI of commit 1a432cc).
