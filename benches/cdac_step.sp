@@ -35,6 +35,9 @@ XBSU su2 sus vdd vss sg13g2_buf_2
 XTHI b3 vss vdd vss sg13g2_inv_1
 XTLO lo vdd vdd vss sg13g2_inv_1
 XDAC vdd vss vref vinp vinn vlp vln trk b3 lo lo lo su2 lo lo lo lo lo topp topn bpd cdac
+* estimated top-plate wiring (as in ctdsm_sarq)
+CwTOPP topp vss 10f
+CwTOPN topn vss 10f
 XCMP vdd vss topp topn lo outp outn rdy comparator
 XL4 lb bpd vdd vss sg13g2_inv_1
 Cwb bpd vss 2f

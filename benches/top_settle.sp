@@ -72,6 +72,9 @@ VLS vls 0 {vref/2}
 XRLP vls vlp vss rppd w=1u l=3.85u b=0
 XRLN vls vln vss rppd w=1u l=3.85u b=0
 XDAC vdd vss vref vinp vinn vlp vln trk b3 b2 b1 b0 lo lo lo lo lo lo topp topn bpd cdac
+* estimated top-plate wiring (as in ctdsm_sarq)
+CwTOPP topp vss 10f
+CwTOPN topn vss 10f
 XCMP vdd vss topp topn lo outp outn rdy comparator
 XL4 lb bpd vdd vss sg13g2_inv_1
 Cwb bpd vss 2f

@@ -28,12 +28,14 @@
 *   C_ESW   = 0.4 V x (C_top - C_S) / VREF = 0.4 x 285.00 fF / 1.0 V   = 114.00 fF = 15 C_e
 *   comparator input (estimate, see doc/failures/cdac-ctop-estimate.md) ~ 11.5 fF
 *   top-plate switch drain (junction 1.4 fF + overlap 1.2 fF, estimate)  ~  3 fF
-*   top-plate wiring (Cw element below, estimated wire load)            ~ 10 fF
+*   top-plate wiring (estimate, placed in the level above)              ~ 10 fF
 *   C_EF    = 472.50 - 187.5 - 114.0 - 11.5 - 3 - 10                  = 146.50 fF
 *   beta from the parts = (114.0 + 146.5 + 11.5 + 3 + 10) / 187.5 = 1.520
 *   SAR LSB = C_u VREF / C_S = 10 fF x 1.0 V / 187.5 fF = 53.3 mV referred to C_S.
 * The comparator input and the wiring are estimates until the core is drawn and extracted; then C_EF
 * (not C_ESW) is trimmed so that C_top stays 472.5 fF, and C_ESW x VREF = 0.4 V x (C_top - C_S) holds.
+* The wiring estimate stands outside this cell, in ctdsm_sarq and in every bench that places the cdac,
+* so that the cell holds drawn devices only.
 * benches/cdac_step.sp measures beta and the ELD step on this schematic.
 *
 * Drivers: every switch gate is driven by a kit cell (sg13g2_stdcell, VDD supply), but the top-plate
@@ -69,9 +71,6 @@ XBBP BPD BPD2 VDD VSS sg13g2_buf_2
 * ======================== p side (TOPP) ========================
 * top-plate switch, bootstrapped (cdac_topsw below)
 XTOPP VDD VSS VINP TOPP TRKT TRKB RS cdac_topsw
-* estimated wire load of the top-plate net: about 100 um of metal over the array and to the
-* comparator, about 0.1 fF/um
-CwTOPP TOPP VSS 10f
 
 * C_S group 2: 4 C_u = 40 fF (cap_cmim 5.111 um square: 1.5 fF/um2 x 5.111^2 + 0.16 x 5.111 = 40 fF).
 * Track: on V_L through a transmission gate (NMOS 1 um, PMOS 2 um, a few kOhm against 11 ns).
@@ -159,9 +158,6 @@ XEFP TOPP VSS cap_cmim w=9.829u l=9.829u
 * ======================== n side (TOPN) ========================
 * top-plate switch, bootstrapped (cdac_topsw below)
 XTOPN VDD VSS VINN TOPN TRKT TRKB RS cdac_topsw
-* estimated wire load of the top-plate net: about 100 um of metal over the array and to the
-* comparator, about 0.1 fF/um
-CwTOPN TOPN VSS 10f
 
 * C_S group 2: 4 C_u = 40 fF (cap_cmim 5.111 um square: 1.5 fF/um2 x 5.111^2 + 0.16 x 5.111 = 40 fF).
 * Track: on V_L through a transmission gate (NMOS 1 um, PMOS 2 um, a few kOhm against 11 ns).

@@ -60,7 +60,10 @@ CwBPD BPD VSS 3f
 
 XCDAC VDD VSS VREF VINP VINN VLP VLN TRK B3 B2 B1 B0 SU2 SD2 SU1 SD1 SU0 SD0 TOPP TOPN BPD cdac
 XCMP VDD VSS TOPP TOPN CMPCK OUTP OUTN RDY comparator
-* estimated wiring of the control nets that run the length of the CDAC
+* estimated wiring until the core is drawn: the control nets that run the length of the CDAC, and
+* the top plates (about 100 um of metal over the array and to the comparator, 0.1 fF/um)
 CwTRK TRK VSS 15f
 CwCK CMPCK VSS 10f
+CwTOPP TOPP VSS 10f
+CwTOPN TOPN VSS 10f
 .ends ctdsm_sarq
