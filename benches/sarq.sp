@@ -2,10 +2,12 @@ sarq: SAR quantizer alone, codes and time to spare in the half-cycle window
 * The CDAC, the comparator and the SAR logic as the yosys netlist of kit cells (transistor level),
 * wired as in the modulator (ctdsm_sarq in design/ctdsm.spice). VIN is 0 V differential at the
 * 0.30 V common mode, D[n-1] is code 8 (kit tie cells), and V_L steps once a cycle through the
-* plan of scripts/sarq_plan.py: every threshold at +-12 mV (codes checked) and at +0.5 mV (the
-* slowest decisions). Figures (ctdsm/sarq_figures.py, post): spare_ns (worst over the plan's test
-* cycles of the CLK falling edge minus the fourth RDY rising edge), t4_ns (the latest fourth
-* decision after the rising edge), code_errors (checked codes that differ from the plan),
+* plan of scripts/sarq_plan.py: every threshold at +-12 mV and at +0.5 mV (slow decisions),
+* and one threshold of each decision at +0.05, -0.05 and -0.5 mV (near-zero decisions of both
+* signs); every code is checked, within 0.5 mV of a threshold as either adjacent code. Figures
+* (ctdsm/sarq_figures.py, post): spare_ns (worst over the plan's test cycles of the CLK falling
+* edge minus the fourth RDY rising edge), t4_ns (the latest fourth decision after the rising edge),
+* code_errors (checked codes outside the codes that the plan accepts),
 * incomplete (test cycles with fewer than four decisions; spare_ns is then not printed),
 * cmp_setup_ps (the setup margin of CMP at the bit flops' pins: worst over every decision of the
 * test cycles of the gated RDY clock's rising edge at a flop's CLK pin minus the last crossing of
@@ -61,7 +63,7 @@ save v(gclk) v(xq.rdy) v(q3) v(q2) v(q1) v(q0) v(cvdd)
 * inverted copy for the SU flops, ck_b3..ck_q the gated RDY clocks; ctdsm/sarq_figures.py checks
 * these names against the netlist and fails if the synthesis renamed them)
 save v(xq.outp) v(xq.xlogic.n30) v(xq.xlogic.ck_b3) v(xq.xlogic.ck_b2) v(xq.xlogic.ck_b1) v(xq.xlogic.ck_q)
-tran 0.2n 1.83u 0 50p
+tran 0.2n 2.13u 0 50p
 rusage trantime traniter tranpoints
 let cv = v(cvdd)[0]
 echo "$&cv" > sarq_conditions.txt

@@ -3,11 +3,11 @@
     python3 -m ctdsm.sarq_figures
 
 Reads sarq.txt (wrdata of gclk, rdy, q3..q0), sarq_conditions.txt ("vdd") and the plan
-benches/include/sarq_plan.csv (cycle, y_mv, expected_code; -1 = not checked). Cycle k starts at the
-k-th rising edge of gclk. In each test cycle (expected code given, or a timing point after the
-warm-up), the fourth RDY rising edge after the cycle's rising edge is the fourth decision; the
-spare is the cycle's falling edge minus that time. The code of cycle k is read 1 ns before the
-rising edge of cycle k + 1.
+benches/include/sarq_plan.csv (cycle, y_mv, code_low, code_high: the codes accepted, both -1 where
+the code is not checked). Cycle k starts at the k-th rising edge of gclk. In each test cycle (every
+cycle from the first checked one on), the fourth RDY rising edge after the cycle's rising edge is
+the fourth decision; the spare is the cycle's falling edge minus that time. The code of cycle k is
+read 1 ns before the rising edge of cycle k + 1; a code outside code_low..code_high is a code error.
 
 cmp_setup_ps: the setup margin of CMP at the pins of the flops that take it (the bit flops SD/SU and
 the code's last bit), from sarq_setup.txt; which flops take CMP, on which nets, is read from the
@@ -38,14 +38,18 @@ def read_plan(path=PLAN):
     except OSError as err:
         raise m.MeasureError(f"can't read the plan: {err}") from None
     rows = list(csv.DictReader(lines))
-    if not rows or any(set(row) != {"cycle", "y_mv", "expected_code"} for row in rows):
-        raise m.MeasureError("the plan must have columns cycle, y_mv, expected_code")
+    if not rows or any(set(row) != {"cycle", "y_mv", "code_low", "code_high"} for row in rows):
+        raise m.MeasureError("the plan must have columns cycle, y_mv, code_low, code_high")
     try:
-        plan = [(int(r["cycle"]), float(r["y_mv"]), int(r["expected_code"])) for r in rows]
-    except ValueError:
-        raise m.MeasureError("the plan has a value that is not a number") from None
-    if [c for c, _, _ in plan] != list(range(1, len(plan) + 1)):
+        plan = [(int(r["cycle"]), float(r["y_mv"]), int(r["code_low"]), int(r["code_high"])) for r in rows]
+    except (ValueError, TypeError):
+        raise m.MeasureError("the plan has a missing value or one that is not a number") from None
+    if [c for c, *_ in plan] != list(range(1, len(plan) + 1)):
         raise m.MeasureError("the plan's cycles must run 1, 2, 3, ...")
+    for cycle, _, low, high in plan:
+        # a checked point accepts one code, or two adjacent ones near a threshold
+        if (low, high) != (-1, -1) and not 0 <= low <= high <= min(low + 1, m.LEVELS - 1):
+            raise m.MeasureError(f"cycle {cycle} accepts codes {low}..{high}: not one code or two adjacent ones")
     return plan
 
 
@@ -62,7 +66,7 @@ def figures(t, cols, vdd, plan, warmup):
         raise m.MeasureError(f"{rise.size} rising edges, the plan needs {len(plan) + 1}")
     codes = m.codes_at(t, [cols[q] for q in ("q3", "q2", "q1", "q0")], rise[1:len(plan) + 1] - 1e-9, vdd)
     spares, t4s, errors, incomplete = [], [], 0, 0
-    for cycle, _, expected in plan:
+    for cycle, _, low, high in plan:
         if cycle <= warmup:
             continue
         start = rise[cycle - 1]
@@ -75,7 +79,7 @@ def figures(t, cols, vdd, plan, warmup):
         else:
             spares.append(ends[0] - edges[3])
             t4s.append(edges[3] - start)
-        if expected >= 0 and codes[cycle - 1] != expected:
+        if low >= 0 and not low <= codes[cycle - 1] <= high:
             errors += 1
     out = {"code_errors": errors, "incomplete": incomplete}
     if incomplete == 0:
@@ -155,7 +159,7 @@ def test_cycles(t, cols, vdd, plan, warmup):
     rise = m.crossings(t, cols["gclk"], vdd / 2, rising=True)
     if rise.size < len(plan) + 1:
         raise m.MeasureError(f"{rise.size} rising edges, the plan needs {len(plan) + 1}")
-    return [(rise[c - 1], rise[c]) for c, _, _ in plan if c > warmup]
+    return [(rise[c - 1], rise[c]) for c, *_ in plan if c > warmup]
 
 
 def main():
@@ -164,7 +168,7 @@ def main():
         t, cols = m.read_columns(Path(folder, "sarq.txt"), COLUMNS)
         vdd = float(Path(folder, "sarq_conditions.txt").read_text().split()[0])
         plan = read_plan()
-        warmup = next(i for i, (_, _, code) in enumerate(plan) if code >= 0)   # cycles before the first checked one
+        warmup = next(i for i, (_, _, low, _) in enumerate(plan) if low >= 0)   # cycles before the first checked one
         out = figures(t, cols, vdd, plan, warmup)
     except (m.MeasureError, OSError, ValueError, IndexError, StopIteration) as err:
         sys.exit(f"sarq_figures: {err}")

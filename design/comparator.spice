@@ -10,11 +10,14 @@
 *            stage-1 difference into the latch as DIP/DIN rise.
 *   INP > INN: M2 (gate INN) conducts more, DIN rises first, MP5 (gate DIN) lets go of XP first,
 *   XP falls: OUTP = not XP = 1.
-*   ready: RDY = NAND(XP, XN): both latch nodes sit at VDD in reset (RDY = 0); one falls on a decision.
+*   ready: RDY = XOR(OUTP, OUTN). Both outputs are low in reset (RDY = 0). Near a zero input XP and
+*   XN fall together and hang near mid-rail, so OUTP and OUTN both rise part way; RDY stays low until
+*   one output is high and the other back low, which happens only once the latch has decided. (A
+*   NAND of XP and XN rose on that common fall: doc/failures/comparator-ready-early.md.)
 *   CK low: DIP = DIN = 0, XP = XN = VDD, OUTP = OUTN = RDY = 0.
-* Outputs through kit cells (inv_2, nand2_1): full swing, each drives a kit-cell input (~5 fF).
-* XP and XN see the same load (one inv_2, one nand2 A pin and one nand2 B pin each, with a dummy
-* nand2), so the outputs add no systematic offset.
+* Outputs through kit cells (inv_2, xor2_1): full swing, each drives a kit-cell input (~5 fF).
+* XP and XN each drive one inv_2 alone; OUTP and OUTN each drive one xor2 A pin and one B pin (with a
+* dummy xor2), so the ready detector adds no systematic offset.
 *
 * Sizes (schematic; gm/ID and offset arithmetic):
 *   input pair: sg13_lv_pmos delvto sigma = 2.2 mV um / sqrt(W L) per device (kit mismatch lib);
@@ -36,10 +39,6 @@
 *   resets MR1/MR2: W 1 um, minimum L: reset DIP/DIN (about 12 fF) in well under 0.2 ns.
 *   stage 2: MP5/MP6 W 6 um (they must hold XP/XN against the latch until DIP/DIN have moved apart,
 *     and reset XP/XN fast); latch NMOS W 3 um L 0.4 um (offset, above), PMOS W 1 um; tail MT2 W 4 um.
-* Figures (schematic, signoff sim): comp_speed t_dec_ns 0.395 / 0.610 / 0.296, t_rst_ns 0.216 /
-*   0.321 / 0.168, p_uw 158 / 110 / 233 (tt / ss_cold / ff_hot; p_uw at four decisions per 25 ns);
-*   comp_offset sigma 3.47 mV over 30 mismatch samples at tt, 1.08 V (limit 5 mV; 3 mV by design
-*   not met); mean -0.63 mV; no-mismatch offset_mv +0.25 (ss_cold), -0.25 (ff_hot), 0.5 mV steps.
 * Junction areas: the kit's sg13_lv subcircuits compute as/ad from w and ng; the pair's shared source
 *   strip is given explicitly below.
 
@@ -72,8 +71,9 @@ XMP6 XN DIP VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 * outputs and ready detector (kit cells)
 XIOP OUTP XP VDD VSS sg13g2_inv_2
 XION OUTN XN VDD VSS sg13g2_inv_2
-XRDY RDY XP XN VDD VSS sg13g2_nand2_1
-* dummy nand2 with the inputs swapped: the kit nand2's A and B pins differ (stack position), so the
-* dummy gives XP and XN the same load; its output is left unloaded
-XRDYD RDYD XN XP VDD VSS sg13g2_nand2_1
+* ready: RDY rises only once the losing output is below the NMOS threshold (xor's series NMOS off)
+XRDY RDY OUTP OUTN VDD VSS sg13g2_xor2_1
+* dummy xor2 with the inputs swapped: the kit xor2's A and B pins differ (stack position), so the
+* dummy gives OUTP and OUTN the same load; its output is left unloaded
+XRDYD RDYD OUTN OUTP VDD VSS sg13g2_xor2_1
 .ends comparator

@@ -35,7 +35,7 @@ def waveforms(decision_times, codes, period=25e-9, high=12.5e-9, t0=10e-9):
 def test_spare_known_answer_and_worst_in_both_orders():
     fast = [1e-9, 2e-9, 3e-9, 4e-9]         # fourth decision 4 ns after the rise: spare 8.5 ns
     slow = [1e-9, 3e-9, 6e-9, 9.5e-9]       # 9.5 ns: spare 3.0 ns
-    plan = [(1, 0.0, -1), (2, 0.0, 5), (3, 0.0, 9)]
+    plan = [(1, 0.0, -1, -1), (2, 0.0, 5, 5), (3, 0.0, 9, 9)]
     for order in ((fast, slow), (slow, fast)):
         t, cols = waveforms([fast, *order], [8, 5, 9])
         out = s.figures(t, cols, VDD, plan, warmup=1)
@@ -48,14 +48,23 @@ def test_spare_known_answer_and_worst_in_both_orders():
 def test_wrong_code_counts():
     d = [1e-9, 2e-9, 3e-9, 4e-9]
     t, cols = waveforms([d, d, d], [8, 5, 10])
-    out = s.figures(t, cols, VDD, [(1, 0.0, -1), (2, 0.0, 5), (3, 0.0, 9)], warmup=1)
+    out = s.figures(t, cols, VDD, [(1, 0.0, -1, -1), (2, 0.0, 5, 5), (3, 0.0, 9, 9)], warmup=1)
     assert out["code_errors"] == 1
+
+
+def test_near_threshold_point_accepts_two_adjacent_codes_only():
+    # a point 0.05 mV above y_5 accepts 5 and 6; 4 and 7 are lost SAR steps
+    d = [1e-9, 2e-9, 3e-9, 4e-9]
+    plan = [(1, 0.0, -1, -1), (2, -106.617, 5, 6), (3, -106.717, 5, 6)]
+    for codes, errors in (([8, 5, 6], 0), ([8, 6, 5], 0), ([8, 4, 6], 1), ([8, 5, 7], 1), ([8, 7, 4], 2)):
+        t, cols = waveforms([d, d, d], codes)
+        assert s.figures(t, cols, VDD, plan, warmup=1)["code_errors"] == errors
 
 
 def test_incomplete_conversion_gives_no_spare():
     d = [1e-9, 2e-9, 3e-9, 4e-9]
     t, cols = waveforms([d, d, d[:3]], [8, 5, 9])
-    out = s.figures(t, cols, VDD, [(1, 0.0, -1), (2, 0.0, 5), (3, 0.0, -1)], warmup=1)
+    out = s.figures(t, cols, VDD, [(1, 0.0, -1, -1), (2, 0.0, 5, 5), (3, 0.0, -1, -1)], warmup=1)
     assert out["incomplete"] == 1
     assert "spare_ns" not in out
 
@@ -64,14 +73,18 @@ def test_short_record_fails():
     d = [1e-9, 2e-9, 3e-9, 4e-9]
     t, cols = waveforms([d, d], [8, 5])
     with pytest.raises(m.MeasureError):
-        s.figures(t, cols, VDD, [(1, 0.0, -1), (2, 0.0, 5), (3, 0.0, 5), (4, 0.0, 5)], warmup=1)
+        s.figures(t, cols, VDD, [(1, 0.0, -1, -1), (2, 0.0, 5, 5), (3, 0.0, 5, 5), (4, 0.0, 5, 5)], warmup=1)
 
 
 def test_plan_reading(tmp_path):
     good = tmp_path / "plan.csv"
-    good.write_text("# generated\ncycle,y_mv,expected_code\n1,26.7,-1\n2,-12,7\n")
-    assert s.read_plan(good) == [(1, 26.7, -1), (2, -12.0, 7)]
-    for text in ("cycle,y_mv\n1,2\n", "cycle,y_mv,expected_code\n1,x,3\n", "cycle,y_mv,expected_code\n2,0,3\n"):
+    good.write_text("# generated\ncycle,y_mv,code_low,code_high\n1,26.7,-1,-1\n2,-12,7,7\n3,0.05,7,8\n")
+    assert s.read_plan(good) == [(1, 26.7, -1, -1), (2, -12.0, 7, 7), (3, 0.05, 7, 8)]
+    header = "cycle,y_mv,code_low,code_high\n"
+    garbled = ["cycle,y_mv\n1,2\n", "cycle,y_mv,expected_code\n1,2,3\n", header + "1,x,3,3\n", header + "2,0,3,3\n",
+               header + "1,0,8,7\n", header + "1,0,7,9\n", header + "1,0,-1,7\n", header + "1,0,7,-1\n",
+               header + "1,0,15,16\n", header + "1,0,7\n"]
+    for text in garbled:
         bad = tmp_path / "bad.csv"
         bad.write_text(text)
         with pytest.raises(m.MeasureError):
@@ -82,11 +95,44 @@ def test_plan_reading(tmp_path):
 
 def test_committed_plan_checks_both_sides_of_every_threshold():
     plan = s.read_plan()
-    checked = [(y, code) for _, y, code in plan if code >= 0]
+    checked = [(y, low, high) for _, y, low, high in plan if low >= 0]
     for k in range(15):
         yk = (k - 7) * 800.0 / 15
-        assert (pytest.approx(yk - 12.0, abs=1e-3), k) in [(y, c) for y, c in checked]
-        assert (pytest.approx(yk + 12.0, abs=1e-3), k + 1) in [(y, c) for y, c in checked]
+        assert (pytest.approx(yk - 12.0, abs=1e-3), k, k) in checked
+        assert (pytest.approx(yk + 12.0, abs=1e-3), k + 1, k + 1) in checked
+
+
+def sar_path(k):
+    """The decision (1-4) that compares against threshold k, and the bits decided before it."""
+    bits, probe = [], 7
+    for decision, step in enumerate((4, 2, 1, 0), start=1):
+        if probe == k:
+            return decision, bits
+        bits.append(int(k > probe))
+        probe += step if k > probe else -step
+    raise ValueError(f"no decision compares against threshold {k}")
+
+
+def test_committed_plan_has_near_zero_points_of_both_signs_on_every_decision():
+    plan = s.read_plan()
+    near = {}
+    for _, y, low, high in plan:
+        k = round(y * 15 / 800.0 + 7)
+        offset = y - (k - 7) * 800.0 / 15
+        if abs(offset) < 0.1 or abs(offset + 0.5) < 1e-3:
+            assert (low, high) == (k, k + 1), f"point {y} mV near threshold {k} accepts {low}..{high}"
+            near.setdefault(k, set()).add(round(offset, 3))
+    covered = {k for k, offsets in near.items() if offsets >= {0.05, -0.05, -0.5}}
+    print(f"thresholds with near-zero points of both signs: {sorted(covered)}")
+    assert {sar_path(k)[0] for k in covered} == {1, 2, 3, 4}
+
+
+def test_sar_path_known_answers():
+    assert sar_path(7) == (1, [])
+    assert sar_path(3) == (2, [0])
+    assert sar_path(9) == (3, [1, 0])
+    assert sar_path(6) == (4, [0, 1, 1])
+    assert sar_path(14) == (4, [1, 1, 1])
 
 
 # ---- cmp_setup_ps: the setup margin of CMP at the bit flops' pins
