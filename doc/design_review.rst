@@ -17,8 +17,9 @@ One row block per finding of the project's reviews, with the failing case, its s
   plates saved.
 * **P1-P6**: the review of the landed design (commit 65afd58): its netlists and logic read, loop
   decks run at every corner and outside the configuration, the codes of ``loop_sine`` read with
-  other estimators. P5 and P6 are mended (P6's row in CI, ``sndr_model`` at every corner, waits
-  for the model's bench); P1-P4 are not yet, and stand in ``signoff/pending``.
+  other estimators. P1, P2, P3, P5 and P6 are mended (the guards of P1 and P2 wait for the logic's
+  flow and the drawn core, P6's row in CI, ``sndr_model`` at every corner, for the model's bench);
+  P4 is not yet. Each open guard stands in ``signoff/pending``.
 
 Severity: *fails a row* (a row of the specification or of the project would fail), *no figure* (a
 row gives no value, so nothing can be signed off), *loses margin* (a row passes with less margin
@@ -196,26 +197,34 @@ the circuit of commit 617f087) and ``make sine-sweep`` (run outside CI, commit b
        repair by delaying CMP past the gated clock, so every code reads 0 while the slack rows pass;
        the pointer latches' gates and the resets are made from clocks.
      - no figure (the flow's slack rows), and a naive flow breaks the circuit
-     - None yet: the gating cells and latches as named don't-touch kit cells in the RTL and the
-       constraints' exceptions belong with the logic's flow.
-     - ``signoff/pending`` row ``review_p1_logic_timing``; the flow's slack rows with ``sarq`` on the
-       routed netlist, once the flow exists.
+     - The RDY gates, the pointer latches and the CMP inverter are kit cells instantiated by name and
+       kept by synthesis; the latches are gated by RDY alone. ``rtl/sar_ctrl.sdc`` times CMP against
+       the RDY edge that it precedes and bounds the CLK to RDY crossings, CMPCK and TRK
+       (``doc/failures/logic-timing-constraints.md``, ``doc/logic_timing.md``).
+     - ``make logic-sta`` (OpenSTA at the kit's slow and fast Liberty, outside CI); the flow's slack
+       rows with ``sarq`` on the routed netlist once the flow exists (``signoff/pending``,
+       ``review_p1_logic_timing``).
    * - P2 the cdac cell is not ready to be drawn
      - ``design/cdac.spice`` holds ideal capacitors (the estimated top-plate wiring) inside a listed
        cell, which LVS refuses; C_EF is sized against 24.5 fF of estimates; ``comp_offset`` loads the
        comparator with a replica capacitor, not the cdac.
      - no figure (LVS of the drawn cdac); the offset row judged on a replica
-     - None yet: the estimated wiring moves to the level above and goes once the cell is drawn; C_EF
-       re-set from the extracted C_top; ``comp_offset`` instantiates the cdac.
-     - ``signoff/pending`` rows ``review_p2_cdac_ideal_caps`` and ``layout_core``.
+     - The estimated wiring stands in ``ctdsm_sarq`` and in the benches that place the cdac;
+       ``comp_offset`` loads the comparator with the cdac itself, driven as in ``sarq``
+       (``doc/failures/cdac-ideal-caps.md``). C_EF is re-set from the extracted C_top once the
+       core is drawn.
+     - Row ``comp_offset_sigma`` on the cdac's load (CI); LVS of the drawn cdac and ``cdac_step`` on
+       the extracted one wait for the drawn core (``signoff/pending``, ``layout_core``).
    * - P3 the ready detector fires before the latch has decided
      - Near a zero input RDY = nand(XP, XN) rises while XP and XN are both below VDD/2; the flops
        captured the right value only because the gated clock came 230-350 ps later. ``sarq`` checks
        no decision within 0.05 mV of a threshold.
      - loses margin (a faster gated clock or a slower CMP loses a SAR step)
-     - None yet: a ready signal that can't rise before the outputs have parted, and ``sarq`` points
-       at +-0.05 and -0.5 mV from the thresholds.
-     - ``signoff/pending`` row ``review_p3_ready_early``.
+     - RDY = xor(OUTP, OUTN), with a dummy xor2 for equal loads: it rises only once the outputs
+       have parted (``doc/failures/comparator-ready-early.md``). It costs about 130 ps a decision.
+     - ``sarq`` at ss_cold (CI): one threshold of each decision at +0.05, -0.05 and -0.5 mV with
+       the codes checked (either adjacent code near a threshold), rows ``sar_codes`` and
+       ``sar_cmp_setup`` over them.
    * - P4 the model-agreement row cannot fail at today's errors
      - The transistor DC errors are 0.23-0.29 % FS at every corner and input, so a model that
        predicts no error agrees within the locked 0.3 % FS.

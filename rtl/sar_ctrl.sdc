@@ -39,7 +39,7 @@ set_timing_derate -late -cell_delay -net_delay 1.05
 
 # Drivers and loads as in the modulator
 set_driving_cell -lib_cell sg13g2_buf_4 [get_ports CLK]
-set_driving_cell -lib_cell sg13g2_nand2_1 [get_ports RDY]
+set_driving_cell -lib_cell sg13g2_xor2_1 [get_ports RDY]
 set_driving_cell -lib_cell sg13g2_inv_2 [get_ports CMP]
 set_driving_cell -lib_cell sg13g2_buf_2 [get_ports {PD BPD}]
 set_load 0.010 [all_outputs]
