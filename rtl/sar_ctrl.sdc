@@ -13,15 +13,15 @@
 #   first_decision  CLK rise to the window's first RDY rise
 #   cmp_hold        RDY rise to CMP falling with the comparator's reset
 if {[llength [get_libs -quiet *slow*]] && ![llength [get_libs -quiet *fast*]]} {
-  set rdy_high 0.91
-  set rdy_low 1.26
-  set first_decision 2.04
-  set cmp_hold 0.69
+  set rdy_high 1.02
+  set rdy_low 1.48
+  set first_decision 2.30
+  set cmp_hold 0.78
 } else {
-  set rdy_high 0.38
-  set rdy_low 0.52
-  set first_decision 0.86
-  set cmp_hold 0.28
+  set rdy_high 0.41
+  set rdy_low 0.62
+  set first_decision 0.97
+  set cmp_hold 0.31
 }
 
 # Clocks

@@ -111,7 +111,9 @@ Both install the Python packages that the project imports first (`make deps`, re
 Until the model's bench exists, `make sim` prints every figure and then exits with status 1: its
 loop_dc run reports the locked model_agreement row as not measured (signoff/pending).
 `make tables` regenerates the gm/ID and delay tables; `make logic` builds the two views of the SAR
-logic (Icarus for d_cosim, a yosys netlist of kit cells). Runs outside CI, each recorded in `doc/`:
+logic (Icarus for d_cosim, a yosys netlist of kit cells); `make logic-sta` times the netlist with
+its constraints (rtl/sar_ctrl.sdc) at the kit's slow and fast Liberty in OpenSTA
+(doc/logic_timing.md). Runs outside CI, each recorded in `doc/`:
 `make sine-sweep` (loop_sine at tt over the band and at ss_cold and ff_hot; doc/sine_sweep.md),
 `make dc-sweep` (loop_dc at tt at 18 inputs; doc/dc_sweep.md) and `make crossed` (each block's
 short bench at six crossed corners; doc/crossed_corners.md). `python3 -m model.loop_sine` runs the
@@ -127,7 +129,7 @@ cost a cycle (CI prints it).
 | path | what |
 |---|---|
 | `design/` | one hand-written SPICE subcircuit a block; `ctdsm.spice` is the top level |
-| `rtl/sar_ctrl.sv` | the asynchronous SAR and wake-up logic |
+| `rtl/sar_ctrl.sv`, `rtl/sar_ctrl.sdc` | the asynchronous SAR and wake-up logic and its timing constraints |
 | `benches/` | plain ngspice decks, one a bench |
 | `ctdsm/` | measurement code of the benches (code to volts, edges, windows, run lengths, windowed SNDR) |
 | `model/` | the loop model: filter from R and C, OTA, RDAC units, beta, quantizer, exact integration |
