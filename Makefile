@@ -32,10 +32,12 @@ logic: $(LOGIC_DIR)/sar_ctrl.vvp $(LOGIC_DIR)/sar_ctrl_cells.spice
 
 # The RTL instantiates kit cells. Their Verilog models are read as libraries, so only the cells
 # used are elaborated and sar_ctrl stays the one top module that d_cosim takes. Their specify
-# blocks (zero delays, some of a form Icarus refuses) are left out, as in the gate-level test.
+# blocks (zero delays, some of a form Icarus refuses) are left out, as in the gate-level test, and
+# Icarus's notes on them go to a log, shown if the compile fails.
 $(LOGIC_DIR)/sar_ctrl.vvp: rtl/sar_ctrl.sv
 	mkdir -p $(LOGIC_DIR)
-	iverilog -g2012 $(LOGIC_IVFLAGS) -s sar_ctrl -o $@ rtl/sar_ctrl.sv
+	iverilog -g2012 $(LOGIC_IVFLAGS) -s sar_ctrl -o $@ rtl/sar_ctrl.sv \
+	  2> $(LOGIC_DIR)/sar_ctrl.iverilog.log || { cat $(LOGIC_DIR)/sar_ctrl.iverilog.log; exit 1; }
 
 $(LOGIC_DIR)/sar_ctrl_cells.spice: rtl/sar_ctrl.sv scripts/synth_sar_ctrl.tcl scripts/yosys_json_to_spice.py
 	mkdir -p $(LOGIC_DIR)
@@ -47,7 +49,8 @@ $(LOGIC_DIR)/sar_ctrl_cells.spice: rtl/sar_ctrl.sv scripts/synth_sar_ctrl.tcl sc
 logic-test: $(LOGIC_DIR)/sar_ctrl_cells.spice
 	mkdir -p $(LOGIC_DIR)
 	iverilog -g2012 $(LOGIC_IVFLAGS) -o $(LOGIC_DIR)/tb_sar_ctrl_rtl.vvp tests/logic/tb_sar_ctrl.sv \
-	  rtl/sar_ctrl.sv
+	  rtl/sar_ctrl.sv 2> $(LOGIC_DIR)/tb_sar_ctrl_rtl.iverilog.log \
+	  || { cat $(LOGIC_DIR)/tb_sar_ctrl_rtl.iverilog.log; exit 1; }
 	vvp -n $(LOGIC_DIR)/tb_sar_ctrl_rtl.vvp > $(LOGIC_DIR)/tb_sar_ctrl_rtl.log; rc=$$?; \
 	  cat $(LOGIC_DIR)/tb_sar_ctrl_rtl.log; test $$rc -eq 0
 	grep -qx 'failures = 0' $(LOGIC_DIR)/tb_sar_ctrl_rtl.log

@@ -2,7 +2,7 @@ power_up: the whole modulator on transistors through a supply ramp, PD high, the
 * Second review S3: VDD (and VREF with it) rises from 0 over 10 us with PD high; PD falls ahead of
 * the first CLK rising edge after the supply source has reached 1.08 V (the port table: PD stays high
 * until VDD is within 1.08-1.32 V), and the loop then runs as in loop_dc (DC input, the SAR logic's
-* RTL in d_cosim) for 100 cycles.
+* RTL in d_cosim) for 82 cycles.
 * Figures (ctdsm/loop_figures.py power_up, post): fs_run_1_80 (longest full-scale run in cycles
 * 1-80 after release), err_49_80_pct (|mean of cycles 49-80 - input| in % FS), release_cycle,
 * valid_cycle, vdd_release_v (VDD at the macro's pin when PD falls).
@@ -24,11 +24,11 @@ power_up: the whole modulator on transistors through a supply ramp, PD high, the
 .param vin_fs=0
 * ramp time; the time the supply source reaches 1.08 V; the release: 15 ns after the first CLK
 * rising edge at or after that time (10 ns ahead of the next, mid low phase, as loop_dc's 90 ns);
-* the stop: 100 whole cycles after the release
+* the stop: 82 whole cycles after the release (the figures read cycles 1-80)
 .param tramp=10u
 .param t108={tramp*1.08/vdd}
 .param tpd={100n + 25n*ceil((t108 - 100n)/25n - 1e-6) + 15n}
-.param tstop={tpd + 10n + 100*25n + 2n}
+.param tstop={tpd + 10n + 82*25n + 2n}
 .csparam tstop={tstop}
 VSUP vsup 0 pwl(0 0 {tramp} {vdd})
 VREFS vrefs 0 pwl(0 0 {tramp} {vref})

@@ -99,7 +99,7 @@ def sine_figures(t, cols, vdd, tone_bin):
 
 
 def power_up_figures(t, cols, vdd, vin_fs, t_pin, vdd_pin):
-    """power_up: wake-up after a supply ramp, about 100 cycles from PD release.
+    """power_up: wake-up after a supply ramp, 82 cycles from PD release.
 
     fs_run_1_80: longest full-scale run in cycles 1-80; err_49_80_pct: |mean of cycles 49-80 - input|
     in % FS (the record is too short for a settled mean: the input stands in for it);

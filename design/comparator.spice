@@ -15,7 +15,8 @@
 *   one output is high and the other back low, which happens only once the latch has decided. (A
 *   NAND of XP and XN rose on that common fall: doc/failures/comparator-ready-early.md.)
 *   CK low: DIP = DIN = 0, XP = XN = VDD, OUTP = OUTN = RDY = 0.
-* Outputs through kit cells (inv_2, xor2_1): full swing, each drives a kit-cell input (~5 fF).
+* Outputs through kit cells (inv_2; xor2_1 and buf_2): full swing. OUTP and OUTN each drive a
+* kit-cell input (~5 fF); RDY drives the logic's RDY pins through a buf_2.
 * XP and XN each drive one inv_2 alone; OUTP and OUTN each drive one xor2 A pin and one B pin (with a
 * dummy xor2), so the ready detector adds no systematic offset.
 *
@@ -72,7 +73,9 @@ XMP6 XN DIP VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 XIOP OUTP XP VDD VSS sg13g2_inv_2
 XION OUTN XN VDD VSS sg13g2_inv_2
 * ready: RDY rises only once the losing output is below the NMOS threshold (xor's series NMOS off)
-XRDY RDY OUTP OUTN VDD VSS sg13g2_xor2_1
+XRDY RDYX OUTP OUTN VDD VSS sg13g2_xor2_1
+* RDY driver: sharp edge into the logic's pins
+XRDB RDY RDYX VDD VSS sg13g2_buf_2
 * dummy xor2 with the inputs swapped: the kit xor2's A and B pins differ (stack position), so the
 * dummy gives OUTP and OUTN the same load; its output is left unloaded
 XRDYD RDYD OUTN OUTP VDD VSS sg13g2_xor2_1

@@ -12,16 +12,20 @@
 #   rdy_low         RDY fall to the next RDY rise (CMPCK rises, the comparator decides)
 #   first_decision  CLK rise to the window's first RDY rise
 #   cmp_hold        RDY rise to CMP falling with the comparator's reset
+#   cmp_lead        CMP's edge to the RDY rise of the same decision (RDY comes through the xor
+#                   and its buffer, CMP through one inverter)
 if {[llength [get_libs -quiet *slow*]] && ![llength [get_libs -quiet *fast*]]} {
-  set rdy_high 1.02
-  set rdy_low 1.48
-  set first_decision 2.30
-  set cmp_hold 0.78
+  set rdy_high 0.95
+  set rdy_low 1.37
+  set first_decision 2.23
+  set cmp_hold 0.65
+  set cmp_lead 0.36
 } else {
-  set rdy_high 0.41
-  set rdy_low 0.62
-  set first_decision 0.97
-  set cmp_hold 0.31
+  set rdy_high 0.40
+  set rdy_low 0.56
+  set first_decision 0.93
+  set cmp_hold 0.27
+  set cmp_lead 0.15
 }
 
 # Clocks
@@ -39,14 +43,14 @@ set_timing_derate -late -cell_delay -net_delay 1.05
 
 # Drivers and loads as in the modulator
 set_driving_cell -lib_cell sg13g2_buf_4 [get_ports CLK]
-set_driving_cell -lib_cell sg13g2_xor2_1 [get_ports RDY]
+set_driving_cell -lib_cell sg13g2_buf_2 [get_ports RDY]
 set_driving_cell -lib_cell sg13g2_inv_2 [get_ports CMP]
 set_driving_cell -lib_cell sg13g2_buf_2 [get_ports {PD BPD}]
 set_load 0.010 [all_outputs]
 
 # Inputs
-# CMP settles no later than RDY rises (no lead is credited) and holds until the comparator resets
-set_input_delay -clock rdy -max 0.0 [get_ports CMP]
+# CMP settles cmp_lead before RDY rises and holds until the comparator resets
+set_input_delay -clock rdy -max [expr {-$cmp_lead}] [get_ports CMP]
 set_input_delay -clock rdy -min $cmp_hold [get_ports CMP]
 # BPD rises after CLK, through TRK and the cdac; PD is released only while the clock gate holds
 # CLK low

@@ -34,7 +34,7 @@ so no CLK path reaches a latch gate.
 | RDY | clock with the loop's shortest high and low times | every path from one decision to the next meets the fastest loop |
 | clocks | propagated | the gated RDY clocks are single gates whose delay the CMP check needs |
 | derates | 0.95 early, 1.05 late, cells and nets | on-chip variation |
-| CMP | input against RDY, at most 0 after it, at least `cmp_hold` after it | CMP settles before RDY rises and holds until the comparator resets |
+| CMP | input against RDY, at least `cmp_lead` before it, at least `cmp_hold` after it | CMP settles before RDY rises and holds until the comparator resets |
 | CMP to the bit and code flops | multicycle 0 for setup, -1 for hold | CMP is stored by the RDY edge that it precedes |
 | CLK to RDY | maximum delay `first_decision` without clock latency, no hold check | the SAR reset and RSTL must be released before the first decision |
 | CMPCK | maximum delay 1 ns from every input and register | the comparator clock steps the loop |
@@ -48,22 +48,23 @@ which are the shortest.
 
 | figure | meaning | fast (ns) | slow (ns) |
 |---|---|---|---|
-| `rdy_high` | RDY rise to RDY fall | 0.41 | 1.02 |
-| `rdy_low` | RDY fall to the next RDY rise | 0.62 | 1.48 |
-| `first_decision` | CLK rise to the window's first RDY rise | 0.97 | 2.30 |
-| `cmp_hold` | RDY rise to CMP's fall with the comparator's reset | 0.31 | 0.78 |
+| `rdy_high` | RDY rise to RDY fall | 0.40 | 0.95 |
+| `rdy_low` | RDY fall to the next RDY rise | 0.56 | 1.37 |
+| `first_decision` | CLK rise to the window's first RDY rise | 0.93 | 2.23 |
+| `cmp_hold` | RDY rise to CMP's fall with the comparator's reset | 0.27 | 0.65 |
+| `cmp_lead` | CMP's edge to the RDY rise of the same decision | 0.15 | 0.36 |
 
 Each figure is the least over the 81 conversions of one sarq run on the netlist of this logic and
-the comparator whose RDY is xor(OUTP, OUTN) (doc/failures/comparator-ready-early.md),
+the comparator whose RDY is xor(OUTP, OUTN) through a buf_2 (doc/failures/comparator-ready-early.md),
 read at VDD/2 from the waveforms that the deck writes (sarq.txt, sarq_setup.txt) and rounded down
 to 10 ps. The fast figures come from sarq with the ff devices at 1.32 V and -40 C
 (`signoff sim signoff/ctdsm.toml sarq --corner ff_hot --at temp=-40`), the slow ones from sarq with
 the ss devices at 1.08 V and 125 C (`--corner ss_cold --at temp=125`), both from the schematic on
-2026-12-21 (the design of commit 51bf1de). The period that the fast figures give, 1.03 ns, is below the
-shortest RDY rise to rise of that run (1.043 ns). In the same runs CMP crossed VDD/2 at least
-200 ps (fast) and 452 ps (slow) before RDY, which the constraints do not credit. The first cut of
-these figures came from the comparator whose RDY was nand(XP, XN): 0.38, 0.52, 0.86 and 0.28 ns
-fast, 0.91, 1.26, 2.04 and 0.69 ns slow.
+2026-12-21. The period that the fast figures give, 0.96 ns, is below the shortest RDY rise to rise
+of that run (0.979 ns). The figures before the buffer (xor2_1 driving RDY, the design of commit
+51bf1de) were 0.41, 0.62, 0.97 and 0.31 ns fast, 1.02, 1.48, 2.30 and 0.78 ns slow, with no lead
+of CMP credited; the first cut's (RDY from nand(XP, XN)) 0.38, 0.52, 0.86 and 0.28 ns fast, 0.91,
+1.26, 2.04 and 0.69 ns slow.
 
 ## Results
 
@@ -75,22 +76,21 @@ nothing that is missing and leave no register unclocked, and every constrained p
 part of `make test`: the flow's slack rows (logic_setup_slack, logic_hold_slack) belong to
 signoff.
 
-Worst slacks of the synthesised netlist with the comparator's xor2_1 driving RDY (OpenSTA 3.1.0,
-`make logic-sta` and, after its stop at the slow corner, the same script at the fast Liberty by
-hand, 2026-12-21):
+Worst slacks of the synthesised netlist with the comparator's buf_2 driving RDY (OpenSTA 3.1.0,
+`make logic-sta`, 2026-12-21):
 
 | corner | worst setup (ns) | its check | worst hold (ns) | its check | unconstrained endpoints |
 |---|---|---|---|---|---|
-| slow, 1.08 V, 125 C | **-0.048** | RDY through `done` to CMPCK, 1 ns bound | 0.094 | TRK output hold | none |
-| fast, 1.32 V, -40 C | 0.096 | | 0.040 | CMP hold, TRK output hold | none |
+| slow, 1.08 V, 125 C | 0.034 | CLK to CMPCK, 1 ns bound | 0.094 | TRK output hold | none |
+| fast, 1.32 V, -40 C | 0.136 | CMP to the bit flops, same-edge setup | 0.040 | TRK output hold | none |
 
-At the slow corner the xor2_1 drives RDY into the logic's eleven pins with a slew of 0.48 ns, and
-the path from RDY through the `done` flop to CMPCK takes 1.05 ns against the 1 ns bound, so `make
-logic-sta` fails there (signoff/pending, logic_sta_cmpck). The loop itself holds: sarq at ss_cold
-reads 1.49 ns of spare against its 1 ns row. A stronger RDY driver (a buffer after the xor, or two
-xor2 in parallel) is the candidate fix; it is not made yet. With the nand2_1 of the first cut the
-worst setup slacks were 0.034 ns (slow, the same bound) and 0.016 ns (fast, CMP's same-edge
-setup).
+With the xor2_1 driving RDY itself, its slew into the logic's eleven pins was 0.48 ns at the slow
+corner, and RDY through the `done` flop to CMPCK took 1.05 ns against the 1 ns bound (-0.048 ns;
+fast 0.096 ns setup, 0.040 ns hold). The buf_2 sharpens that edge; it also brings the gated RDY
+clocks earlier, so that CMP's same-edge setup, with no lead credited, read -0.044 ns at the slow
+corner, and the constraints now credit the lead that sarq measures (`cmp_lead`). With the nand2_1
+of the first cut the worst setup slacks were 0.034 ns (slow, the CMPCK bound) and 0.016 ns (fast,
+CMP's same-edge setup).
 
 The checks that plain clocks got wrong (doc/failures/logic-timing-constraints.md) read as
 follows:
@@ -106,10 +106,14 @@ These figures are the first cut's (RDY from nand2_1):
 | CMPCK, 1 ns bound | 0.034 | 0.59 |
 
 The sarq bench on the same netlist (schematic, 2026-12-21), with the first cut's comparator (RDY
-from nand2_1, the plan of 69 cycles) and with the present one (xor2_1, 81 cycles):
+from nand2_1, the plan of 69 cycles), with the xor2_1 driving RDY (81 cycles) and with the present
+one (xor2_1 and buf_2, 81 cycles):
 
 | run | spare_ns | code_errors | incomplete | cmp_setup_ps |
 |---|---|---|---|---|
+| ss_cold (1.08 V, -40 C), xor2_1 and buf_2 | 2.589 | 0 | 0 | 494.7 |
+| ss, 1.08 V, 125 C, xor2_1 and buf_2 | 2.278 | 0 | 0 | 486.8 |
+| ff, 1.32 V, -40 C, xor2_1 and buf_2 | 8.301 | 0 | 0 | 204.3 |
 | ss, 1.08 V, 125 C, xor2_1 | 1.611 | 0 | 0 | 705.1 |
 | ff, 1.32 V, -40 C, xor2_1 | 8.064 | 0 | 0 | 292.5 |
 | ss_cold (1.08 V, -40 C), nand2_1 | 3.175 | 0 | 0 | 329.3 |
@@ -125,7 +129,7 @@ from nand2_1, the plan of 69 cycles) and with the present one (xor2_1, 81 cycles
   first decision), a clock-gating slack of -0.19 ns and a CMP hold slack of -0.09 ns. They are not
   faults of the circuit, and a flow must not repair them: time each corner in its own session, as
   `make logic-sta` and signoff do, and never add delay to CMP.
-- The drivers of RDY and CMP are the comparator's present gates (sg13g2_xor2_1 and sg13g2_inv_2).
+- The drivers of RDY and CMP are the comparator's present gates (sg13g2_buf_2 and sg13g2_inv_2).
   When the comparator's output stage changes, the driving cells and the figures above change with
   it, and the sarq runs must be repeated.
 - The figures are from the schematic. The routed netlist with its wiring is not timed yet.

@@ -68,3 +68,24 @@ ss_cold in the hand deck (logic's loads).
 The figures in both tables are from the schematic, each from `signoff sim` of one bench at one
 corner on 2026-12-21, with the plan of 81 cycles for `sarq`. The NAND figures come from the design
 before the change, the XOR figures from the design after it.
+
+## RDY buffered
+
+The xor2_1 drove RDY into the logic's eleven pins with a 0.48 ns edge at the slow Liberty, and
+`make logic-sta` missed the 1 ns CMPCK bound there by 0.048 ns (doc/logic_timing.md). A buf_2 now
+drives RDY from the xor2_1; OUTP and OUTN keep the same loads. `signoff sim`, schematic,
+2026-12-21, each one bench at one corner (comp_offset with its binary search,
+doc/failures/ci-time.md):
+
+| figure | corner | xor2_1 | xor2_1 and buf_2 |
+| --- | --- | --- | --- |
+| comp_speed t_dec_ns (RDY into one inv_1) | tt / ss_cold / ff_hot | 0.527 / 0.741 / 0.439 | 0.592 / 0.848 / 0.486 |
+| comp_speed t_rst_ns | tt / ss_cold / ff_hot | 0.299 / 0.455 / 0.226 | 0.359 / 0.552 / 0.268 |
+| comp_speed p_uw | tt / ss_cold / ff_hot | 164.8 / 117.3 / 233.7 | 173.6 / 124.2 / 245.4 |
+| comp_offset sigma, mV (30 samples, 1.08 V) | tt | 3.84 (ramp, CI of commit c881266) | 3.82 (binary search) |
+| sarq spare_ns / t4_ns / cmp_setup_ps | ss_cold | 1.489 / 10.994 / 671.4 | 2.589 / 9.893 / 494.7 |
+
+Into comp_speed's single load the buffer adds its own delay; into the logic's pins it saves more
+than that, and sarq's spare at ss_cold grows by 1.1 ns. The gated RDY clocks come earlier too, so
+CMP's setup at the bit flops (cmp_setup_ps) falls, and stays above its 112 ps row.
+

@@ -26,6 +26,7 @@ from sarq runs at each Liberty view's supply and temperature), bounds the CLK to
 Checked: with the comparator of that time (RDY from nand2_1), `make logic-sta` found no negative
 slack at the slow or the fast Liberty and no unconstrained endpoint (OpenSTA 3.1.0, 2026-12-21;
 doc/logic_timing.md). With RDY from the comparator's xor2_1 (doc/failures/comparator-ready-early.md)
-the slow corner misses the 1 ns bound on CMPCK by 0.048 ns (signoff/pending, logic_sta_cmpck). sarq at ss_cold on the
+the slow corner missed the 1 ns bound on CMPCK by 0.048 ns; with a buf_2 after the xor2_1 every
+slack is 0 or more again (0.034 ns slow, 0.040 ns fast, doc/logic_timing.md). sarq at ss_cold on the
 new netlist reads spare_ns 3.175, code_errors 0, incomplete 0 and cmp_setup_ps 329.3 (schematic,
 2026-12-21); doc/results.md has 2.837 ns of spare for the netlist before (CI of commit 1a432cc).
