@@ -221,7 +221,9 @@ the circuit of commit 617f087) and ``make sine-sweep`` (run outside CI, commit b
        no decision within 0.05 mV of a threshold.
      - loses margin (a faster gated clock or a slower CMP loses a SAR step)
      - RDY = xor(OUTP, OUTN), with a dummy xor2 for equal loads: it rises only once the outputs
-       have parted (``doc/failures/comparator-ready-early.md``). It costs about 130 ps a decision.
+       have parted (``doc/failures/comparator-ready-early.md``). It cost about 130 ps a decision;
+       a buf_2 after the xor, which drives the logic's pins with a sharp edge, gave more back
+       (sarq's spare at ss_cold 2.59 ns, against 1.49 with the xor alone).
      - ``sarq`` at ss_cold (CI): one threshold of each decision at +0.05, -0.05 and -0.5 mV with
        the codes checked (either adjacent code near a threshold), rows ``sar_codes`` and
        ``sar_cmp_setup`` over them.
