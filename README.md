@@ -41,23 +41,23 @@ the benches). Headroom choices: `doc/headroom.md`. Design review guards: `doc/de
 ## Results
 
 All figures below are **schematic** (every block as transistors, no layout drawn), from the CI
-verification of 2026-12-21 (`.ci/run` on a clean clone of commit c881266, ../shared beside it,
-HOME empty, CI=true, ngspice 45, `signoff run -j 8`, 88 minutes in all, SIGNOFF OPEN), unless a
+verification of 2026-12-21 (`.ci/run` on a clean clone of commit e2ef7ca, ../shared beside it,
+HOME empty, CI=true, ngspice 45, `signoff run -j 8`, 35 minutes in all, SIGNOFF OPEN), unless a
 line says otherwise. The full table of every run is `doc/results.md` (generated from that run's
 spec/values.csv); rows still open, with their reasons: `signoff/pending`. SNDR figures come from a
 Hann-windowed spectrum (doc/failures/sndr-estimator.md); the transient devices are noiseless.
 
 | row (limit) | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|
-| dc_tracking, loop_dc err_pct (<= 1 % FS; inputs -0.5, 0, +0.5 FS) | 0.23, 0.00, 0.31 | 0.26, 0.00, 0.26 | 0.31, 0.00, 0.31 | met |
+| dc_tracking, loop_dc err_pct (<= 1 % FS; inputs -0.5, 0, +0.5 FS) | 0.23, 0.00, 0.29 | 0.26, 0.00, 0.26 | 0.31, 0.00, 0.31 | met |
 | dc_no_fs_run, loop_dc fs_run (<= 7 cycles) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
 | wakeup_settled, loop_dc wake_err_pct (<= 1 % FS) | 0.05, 0.00, 0.05 | 0.05, 0.16, 0.05 | 0.10, 0.05, 0.10 | met |
 | wakeup_no_overload, loop_dc wake_fs_run (<= 7 cycles) | 1, 0, 1 | 1, 0, 1 | 2, 0, 1 | met |
-| sndr_transistors_tt, loop_sine sndr_db (>= 64 dB, tt) | 72.23 | - | - | met |
+| sndr_transistors_tt, loop_sine sndr_db (>= 64 dB, tt) | 68.92 | - | - | met |
 | power_tt, power p_mw (<= 4.5 mW, tt; stretch 3 mW) | 0.75 | - | - | met, stretch met |
-| pd_current, pd i_ua (<= 10 uA, ff_hot) | - | - | 5.40 | met |
-| sar_spare, sarq spare_ns (>= 1 ns, ss_cold) | - | 1.83 | - | met |
-| comp_offset_sigma (<= 5 mV, 30 samples, tt, 1.08 V; the comparator on the cdac) | 3.84 | - | - | met |
+| pd_current, pd i_ua (<= 10 uA, ff_hot) | - | - | 5.44 | met |
+| sar_spare, sarq spare_ns (>= 1 ns, ss_cold) | - | 2.59 | - | met |
+| comp_offset_sigma (<= 5 mV, 30 samples, tt, 1.08 V; the comparator on the cdac) | 3.82 | - | - | met |
 | ota_pm (>= 55 deg) | 88.6 | 94.5 | 86.6 | met |
 | ota_cm_pm (>= 45 deg) | 81.6 | 81.7 | 80.1 | met |
 | bias_startup_time, bias_start t_us (<= 1 us) | 0.102 | 0.142 | 0.123 | met |
@@ -65,8 +65,8 @@ Hann-windowed spectrum (doc/failures/sndr-estimator.md); the transient devices a
 | sndr_model, model_agreement | - | - | - | the model's loop core is built (model/), its bench not yet |
 | logic_bench, logic_reset_known (Icarus, RTL and gates) | 0, 0 | - | - | met |
 | logic_setup_slack, logic_hold_slack, logic_route_clean | - | - | - | not built (no flow script yet) |
-| project: vl_peak_dc (<= 300 mV), loop_release (= cycle 21) | 104, 68, 109; 21 | 62, 88, 68; 21 | 113, 75, 118; 21 | met |
-| project: vl_peak_sine (<= 300 mV), sine_record_after_valid (>= 37) | 121; 49 | - | - | met |
+| project: vl_peak_dc (<= 300 mV), loop_release (= cycle 21) | 104, 68, 71; 21 | 62, 88, 68; 21 | 113, 75, 118; 21 | met |
+| project: vl_peak_sine (<= 300 mV), sine_record_after_valid (>= 37) | 129; 49 | - | - | met |
 | project: ota_sat_margin (>= 50 mV) | 176.5 | 84.6 | 77.0 | met |
 | project: ota_a0 (>= 50 dB), ota_gain_at_vl_peak (>= 85 %) | 52.2; 97.8 | 53.7; 98.5 | **48.3**; 91.5 | ota_a0 open at ff_hot (signoff/pending) |
 | project: bias_startup_off, i_start_pct (<= 1 %) | 0.0003 | 0.000001 | 0.038 | met |
@@ -75,31 +75,35 @@ Hann-windowed spectrum (doc/failures/sndr-estimator.md); the transient devices a
 | project: top_settle (<= 4 mV) | 0.002 | 0.106 | 0.003 | met |
 | project: overload_recovery (<= 16 cycles, ss_cold) | - | 5 | - | met |
 | project: power_up_no_overload (<= 7), power_up_settled (<= 1 % FS), tt | 0; 0.00 | - | - | met |
-| project: sar_codes, sar_complete (0), sar_cmp_setup (>= 112 ps), ss_cold | - | 0, 0; 744 | - | met |
+| project: sar_codes, sar_complete (0), sar_cmp_setup (>= 112 ps), ss_cold | - | 0, 0; 495 | - | met |
 
-SNDR against input frequency on transistors, outside CI (`make sine-sweep`, commit 56ec2c3, the
-schematic, noiseless; doc/sine_sweep.md): 69.3-72.7 dB at tt over the band, 76.6 dB (234 kHz) and
-69.7 dB (547 kHz) at ss_cold, 71.8 dB at ff_hot. The loop is centred on its slow corner
-(doc/failures/loop-slow-corner.md).
+SNDR against input frequency on transistors, outside CI (`make sine-sweep`, commit df78012, the
+design of e2ef7ca, the schematic, noiseless; doc/sine_sweep.md): 66.7-72.9 dB at tt over the band,
+69.4 dB (234 kHz) and 68.8 dB (547 kHz) at ss_cold, 74.4 dB at ff_hot. The loop is centred on its
+slow corner (doc/failures/loop-slow-corner.md).
 
 Run times of that CI verification and the cost of a cycle (wall time with 8 runs side by side;
-`scripts/bench_times.py`, which CI prints). Two sarq runs outside CI shared the 8 cores through its
-first 47 minutes, so the runs of that phase read slower than the cores alone would give:
+`scripts/bench_times.py`, which CI prints). Nothing else ran on the machine. The same runs took
+about twice as long in the CI verification of commit c881266 (88 minutes, two sarq runs beside it)
+with 4 % fewer Newton iterations (loop_dc at tt, 0 FS: 476,071 against 494,318), so the machine's
+own speed moved by about two between those runs (doc/failures/ci-time.md):
 
 | bench | runs | wall time each | cost a cycle |
 |---|---|---|---|
-| loop_dc (288 cycles + power-down) | 9 | 32.7-38.8 minutes | 6.7-7.9 s |
-| loop_sine (560 cycles) | 1 | 69.7 minutes | 7.4 s |
-| power (kit-cell logic, 80 cycles) | 1 | 47.8 minutes | 33.7 s |
-| sarq (kit-cell logic, 81 conversions, ss_cold) | 1 | 40.1 minutes | 28.1 s |
-| pd (kit-cell logic, 2.2 us; the step bound off in power-down) | 1 | 23.8 minutes | 16.2 s |
-| overload (140 cycles), power_up (10 us ramp + 100 cycles; the step bound off through the ramp) | 1 each | 15.8; 16.8 minutes | 6.6 s (overload) |
-| comp_offset (30 samples, the comparator on the cdac) | 30 | 1.0-2.7 minutes | - |
-| rdac_step, top_settle, ota_loop, bias_start, the fault | - | 0.0-3.4 minutes | - |
+| loop_dc (288 cycles + power-down) | 9 | 16.8-18.4 minutes | 3.4-3.8 s |
+| loop_sine (560 cycles) | 1 | 33.3 minutes | 3.5 s |
+| power (kit-cell logic, 80 cycles) | 1 | 23.4 minutes | 16.5 s |
+| sarq (kit-cell logic, 81 conversions, ss_cold) | 1 | 19.0 minutes | 13.3 s |
+| pd (kit-cell logic, 2.2 us; the step bound off in power-down) | 1 | 10.3 minutes | 7.0 s |
+| overload (140 cycles), power_up (10 us ramp + 82 cycles; the step bound off through the ramp) | 1 each | 8.7; 7.7 minutes | 3.6 s (overload) |
+| comp_offset (30 samples, the comparator on the cdac, 8 cycles each) | 30 | 0.2-0.4 minutes | - |
+| rdac_step, top_settle, ota_loop, bias_start, the fault | - | 0.0-1.8 minutes | - |
 
-signoff starts the lock's rows first, longest first. loop_sine ends 70 minutes into the run;
-overload and power_up, project rows, start only after every lock row has started (about 70 minutes
-in) and end at 87 (signoff/pending, ci_time).
+signoff starts the lock's rows first, longest first: four loop_dc runs, loop_sine, power, pd and
+sarq at once, the other five loop_dc runs as pd and the first four end (10-17 minutes in).
+comp_offset's samples ran from minute 19 to 25, overload and power_up from 25 to 34, and the
+second loop_dc runs ended at 34-35: two loop_dc runs in a row on one core set CI's length
+(signoff/pending, ci_time).
 
 ## Use
 

@@ -127,6 +127,27 @@ was missed but ota_a0. comp_speed ran with the comparator of commit cee9657 (RDY
 latch nodes); rdac_step, top_settle, sarq, the loop decks and comp_offset did not run at the
 crossings.
 
+`make crossed CROSSED_PD=` on commit df78012 (2026-12-21, 22:55-23:06 UTC, schematic, nominal
+sample), after the comparator's ready became buf_2(xor2(OUTP, OUTN))
+(doc/failures/comparator-ready-early.md); every other block as on commit cee9657. Every run
+finished; pd was not run (its blocks did not change).
+
+| bench | ff_lv_hot | ss_hv_cold | ss_rcbcs_cold | ff_rcwcs_hot | sf_lv_hot | fs_lv_cold |
+|---|---|---|---|---|---|---|
+| ota_loop pm_deg | 90.2 | 88.4 | 91.6 | 88.9 | 92.0 | 90.1 |
+| ota_loop a0_db | **48.5** | 53.7 | 53.4 | **49.1** | **48.3** | 53.7 |
+| bias_start t_us | 0.164 | 0.111 | 0.210 | 0.116 | 0.171 | 0.120 |
+| comp_speed t_dec_ns | 0.649 | 0.539 | 0.849 | 0.485 | 0.768 | 0.698 |
+| comp_speed t_rst_ns | 0.360 | 0.346 | 0.552 | 0.268 | 0.448 | 0.448 |
+| cdac_step beta | 1.516 | 1.512 | 1.526 | 1.504 | 1.515 | 1.514 |
+| rdac_unit delay_ns | 4.80 | 4.74 | 4.27 | 5.28 | 4.81 | 4.70 |
+
+The OTA, bias, cdac and RDAC figures are those of the run above. The comparator decides within
+0.49-0.85 ns at 1 mV into comp_speed's single load (the plan's 1 ns met at every crossing); the
+xor and its buffer add 0.17-0.29 ns against the nand of commit cee9657 there. Missed again:
+ota_a0 at the three hot crossings. sarq, rdac_step, top_settle, the loop decks and comp_offset did
+not run at the crossings.
+
 ## What the crossings found
 
 - **ota_sat_margin missed** in run A at ff_lv_hot (47.2 mV) and ff_rcwcs_hot (46.2 mV), both at the

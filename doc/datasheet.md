@@ -40,25 +40,25 @@ CLK falling edge and is read at the rising edge; it is 8 in power-down and throu
 ## Performance
 
 Schematic figures from the CI verification of 2026-12-21 (`.ci/run` on a clean clone of commit
-c881266), unless a line says otherwise; the complete table with limits and states is README's, every
+e2ef7ca), unless a line says otherwise; the complete table with limits and states is README's, every
 run's value is in doc/results.md.
 
 | figure | value | conditions | source |
 |---|---|---|---|
-| SNDR, 1.25 MHz band, -3 dBFS | 72.2 dB (spec 64) | tt, 512 codes from cycle 49, tone at 234 kHz, Hann window | loop_sine, schematic; devices are noiseless in transient |
-| SNDR over the band and corners | 69.3-72.7 dB at tt (78-1172 kHz); 76.6 / 69.7 dB at ss_cold (234 / 547 kHz); 71.8 dB at ff_hot | as above | make sine-sweep, commit 56ec2c3, schematic |
-| DC tracking error | 0.29 % FS worst | -0.5, 0, +0.5 FS at tt, ss_cold, ff_hot, mean of cycles 33-288 | loop_dc, schematic |
-| wake-up | loop released at cycle 21, VALID at 37, at most 1 full-scale cycle, settled within 0.21 % FS | same runs | loop_dc, schematic |
-| wake-up after a 10 us supply ramp (PD high) | no full-scale cycle, 0.21 % FS error in cycles 49-80 | tt | power_up, schematic |
+| SNDR, 1.25 MHz band, -3 dBFS | 68.9 dB (spec 64) | tt, 512 codes from cycle 49, tone at 234 kHz, Hann window | loop_sine, schematic; devices are noiseless in transient |
+| SNDR over the band and corners | 66.7-72.9 dB at tt (78-1172 kHz); 69.4 / 68.8 dB at ss_cold (234 / 547 kHz); 74.4 dB at ff_hot | as above | make sine-sweep, commit df78012, schematic |
+| DC tracking error | 0.31 % FS worst | -0.5, 0, +0.5 FS at tt, ss_cold, ff_hot, mean of cycles 33-288 | loop_dc, schematic |
+| wake-up | loop released at cycle 21, VALID at 37, at most 2 full-scale cycles, settled within 0.16 % FS | same runs | loop_dc, schematic |
+| wake-up after a 10 us supply ramp (PD high) | no full-scale cycle, 0.00 % FS error in cycles 49-80 | tt | power_up, schematic |
 | overload recovery | 5 cycles after 32 cycles at 1.25 FS | ss_cold | overload, schematic |
 | power | 0.75 mW | tt, 1.2 V, 27 C, running at -3 dBFS after VALID | power, schematic, logic as kit cells |
-| power-down current, VDD and VREF | 5.40 uA | ff_hot (1.32 V, 125 C), CLK running | pd, schematic |
-| comparator offset sigma | 3.84 mV | 30 fixed-seed samples, tt, 1.08 V, on the cdac's top plates | comp_offset, schematic |
-| OTA phase margin in the filter | 85.9-93.9 deg (CM loops 80.8-82.6) | tt, ss_cold, ff_hot | ota_loop, schematic |
+| power-down current, VDD and VREF | 5.44 uA | ff_hot (1.32 V, 125 C), CLK running | pd, schematic |
+| comparator offset sigma | 3.82 mV | 30 fixed-seed samples, tt, 1.08 V, on the cdac's top plates, trip point by binary search to 0.25 mV | comp_offset, schematic |
+| OTA phase margin in the filter | 86.6-94.5 deg (CM loops 80.1-81.7) | tt, ss_cold, ff_hot | ota_loop, schematic |
 | OTA gain in the filter | 52.2 / 53.7 / 48.3 dB (row 50: ff_hot open) | tt / ss_cold / ff_hot | ota_loop, schematic |
-| SAR quantizer | 0 wrong of the checked codes, fourth decision 10.65 ns after the rising edge (1.83 ns to spare) | ss_cold | sarq, schematic, logic as kit cells |
+| SAR quantizer | 0 wrong of the checked codes, fourth decision 9.89 ns after the rising edge (2.59 ns to spare) | ss_cold | sarq, schematic, logic as kit cells |
 | RDAC switching | instants within 28.5 / 76.5 / 24.6 ps over groups, sides and directions; nonlinear step charge 0.27 / 0.38 / 0.21 fC (one LSB: 267 fC a cycle) | tt / ss_cold / ff_hot | rdac_step, schematic |
-| top-plate settling after the largest D[n-1] step | 0.100 mV worst | ss_cold, VIN at both ends of the range | top_settle, schematic |
+| top-plate settling after the largest D[n-1] step | 0.106 mV worst | ss_cold, VIN at both ends of the range | top_settle, schematic |
 | bias start-up | 0.10-0.14 us | from PD release, OTA loaded | bias_start, schematic |
 | RDAC unit sigma | 0.037 % | 30 samples, tt | rdac_unit, schematic |
 
@@ -68,18 +68,18 @@ run's value is in doc/results.md.
 
 Output spectrum (Hann window, dBFS a bin) of the 512 codes from cycle 49 of `loop_sine` at tt in
 the CI verification of 2026-12-21 (schematic; drawn by `scripts/plot_loop.py` from that run's
-folder; commit c881266): 72.2 dB in band.
+folder; commit e2ef7ca): 68.9 dB in band.
 
 ![SNDR against input frequency](img/sndr_vs_freq.png)
 
-SNDR against input frequency, `make sine-sweep` of 2026-12-21 (commit 56ec2c3, loop_sine,
-schematic, noiseless, -3 dBFS; `scripts/sine_sweep.py`): 69.3-72.7 dB at tt over the band, 76.6 dB
-(234 kHz) and 69.7 dB (547 kHz) at ss_cold, 71.8 dB at ff_hot; the bars are each record's spread
+SNDR against input frequency, `make sine-sweep` of 2026-12-21 (commit df78012, loop_sine,
+schematic, noiseless, -3 dBFS; `scripts/sine_sweep.py`): 66.7-72.9 dB at tt over the band, 69.4 dB
+(234 kHz) and 68.8 dB (547 kHz) at ss_cold, 74.4 dB at ff_hot; the bars are each record's spread
 over eight start cycles (doc/sine_sweep.md).
 
 ![codes of four loop_dc runs](img/dc_codes.png)
 
-Codes of four loop_dc runs of the CI verification of 2026-12-21 (commit c881266, schematic; `python3 scripts/plot_loop.py
+Codes of four loop_dc runs of the CI verification of 2026-12-21 (commit e2ef7ca, schematic; `python3 scripts/plot_loop.py
 RUNROOT tt_vin_fs_-0.5 tt_vin_fs_0.5 ss_cold_vin_fs_0.0 ff_hot_vin_fs_0.5`): code 8 through the
 loop reset, at most one cycle of overload at the release (cycle 21), then the loop settles within a
 few cycles, well before VALID (cycle 37).

@@ -40,3 +40,15 @@ Fix:
   roundings allow together, and the mean moved by 0.03 mV.
 - overload and power_up stand first among the project's rows in `signoff/ctdsm.toml`.
 - power_up stops 82 cycles after the release in place of 100: its figures read cycles 1-80.
+
+Result: the CI verification of commit e2ef7ca (2026-12-21, `.ci/run` on a clean clone, nothing
+else on the machine) took 35 minutes, SIGNOFF OPEN with every failure on the pending list.
+comp_offset's 30 samples took 0.2-0.4 minutes each and ran from minute 19 to 25; overload and
+power_up ran from 25 to 34; the second loop_dc runs ended at 34-35. The loop runs took 3.4-3.8 s
+a cycle with 494,318 Newton iterations for loop_dc at tt, 0 FS, against 476,071 in the CI of
+commit c881266 (the buffered ready adds about 4 %): the machine ran an iteration in 2.05 ms here
+and 4.9 ms there, and the same deck cut to 0.3 us ran alone in 35.7 s here against 43.2 s two
+hours before with six short runs beside it. So a CI's minutes follow the machine's speed of the
+day as much as the design; the Newton iterations in each loop run's log (rusage) follow the design.
+Two loop_dc runs in a row on one core set the length now (2 x 17-18 minutes); a machine at half
+this speed would take about 70 minutes.

@@ -89,3 +89,22 @@ Into comp_speed's single load the buffer adds its own delay; into the logic's pi
 than that, and sarq's spare at ss_cold grows by 1.1 ns. The gated RDY clocks come earlier too, so
 CMP's setup at the bit flops (cmp_setup_ps) falls, and stays above its 112 ps row.
 
+The loop decks run the logic's RTL view (d_cosim), whose RDY input has no pin load, so there the
+buffer only adds its delay to every decision and reset. loop_sine (schematic, noiseless, tone on
+bin 3 unless named; `signoff sim`, 2026-12-21; the xor2_1 runs from the design of commit e2ef7ca
+with the comparator of commit c881266):
+
+| run | xor2_1 | xor2_1 and buf_2 |
+| --- | --- | --- |
+| tt | 72.23 dB (the CI verification of commit c881266 read the same) | 68.92 dB (CI verification of commit e2ef7ca) |
+| tt, the RTL view's gate delay 150 -> 85 ps | - | 72.10 dB |
+| tt, bin 7 | - | 68.93 dB |
+| ss_cold | 69.17 dB | 69.38 dB |
+| ss_cold, bin 7 | - | 68.80 dB |
+
+Before the xor ready (commit 56ec2c3, doc/sine_sweep.md of that commit) the same runs read 72.57,
+71.88, 76.61 and 69.72 dB. Giving the buffer's delay back in the RTL view's gate delay (which also
+moves TRK, CMPCK and the SAR controls by 65 ps) restores the tt figure, so the loop's SNDR follows
+the timing of the logic's answers, though the RDAC and C_ESW take the code at the CLK falling edge
+(design/rdac.spice). Which path carries it is not found (signoff/pending, sndr_logic_timing).
+

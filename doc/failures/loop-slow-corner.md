@@ -203,3 +203,10 @@ for attempt 1); ss_cold's bin-3 record lies above the model's 90th percentile, b
 dB under its 10th. ff_hot with its loop gain raised 15 % stays stable in the model (V_L peak 234
 mV); at x1.30 the peak reaches 541 mV, so the margin left for gain beyond 15 % is small.
 
+
+After the comparator's ready changed (xor2 of the outputs, commit 64b8b67, then a buf_2 after it,
+commit e2ef7ca; doc/failures/comparator-ready-early.md), `make sine-sweep` on commit df78012
+(2026-12-21, schematic, noiseless; doc/sine_sweep.md) read 66.71 / 68.92 / 68.93 / 72.94 / 70.78 dB
+at tt on bins 1 / 3 / 7 / 11 / 15, 69.38 and 68.80 dB at ss_cold on bins 3 and 7, and 74.42 dB at
+ff_hot: ss_cold stays over 67 dB on both tones, and bin 1 at tt, 66.71 dB, is now the least. The
+model's defaults were not changed with the ready: it has no SAR timing of its own.
