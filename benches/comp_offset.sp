@@ -26,13 +26,15 @@ XRLN vls vln vss rppd w=1u l=3.85u b=0
 
 * input: VINP - VINN = eldv + v(acc), 0.30 V common mode; acc sums the search's steps
 .param tper=7.5n tconv=3.5n tfirst=4n eldv={vref*7.6/472.5} cacc=1p
+* each window: 10 ps edges, wwin flat, area wwin + 10 ps
+.param wwin=0.8n warea={wwin + 10p}
 Cacc acc 0 {cacc}
 Racc acc 0 1e12
 BIPS vips 0 V = 0.3 + 0.5*({eldv} + v(acc))
 BINS vins 0 V = 0.3 - 0.5*({eldv} + v(acc))
 * step windows: A after each decision (OUTP valid, CLK high), B in the following track
-VWA wa 0 pulse(0 1 {tfirst + 2.4n} 10p 10p 0.8n {tper})
-VWB wb 0 pulse(0 1 {tfirst + 4.0n} 10p 10p 0.8n {tper})
+VWA wa 0 pulse(0 1 {tfirst + 2.4n} 10p 10p {wwin} {tper})
+VWB wb 0 pulse(0 1 {tfirst + 4.0n} 10p 10p {wwin} {tper})
 * search steps in cycles 0-5, then none
 .param c1={tfirst + tper} c2={tfirst + 2*tper} c3={tfirst + 3*tper}
 .param c4={tfirst + 4*tper} c5={tfirst + 5*tper} c6={tfirst + 6*tper} c7={tfirst + 7*tper}
@@ -41,8 +43,8 @@ VSA sa 0 pwl(0 8m {c1} 8m {c1 + 10p} 4m {c2} 4m {c2 + 10p} 2m {c3} 2m {c3 + 10p}
 * checks: +1 mV in the track after cycle 5, -2 mV in the track after cycle 6
 VSB sb 0 pwl(0 0 {c5} 0 {c5 + 10p} 1m {c6} 1m {c6 + 10p} -2m {c7} -2m {c7 + 10p} 0)
 * window amplitude x step / window area: -step if OUTP = 1, +step if 0
-BSA 0 acc I = v(wa) * v(sa) * {cacc/0.81n} * (v(outp) > {vdd/2} ? -1 : 1)
-BSB 0 acc I = v(wb) * v(sb) * {cacc/0.81n}
+BSA 0 acc I = v(wa) * v(sa) * {cacc/warea} * (v(outp) > {vdd/2} ? -1 : 1)
+BSB 0 acc I = v(wb) * v(sb) * {cacc/warea}
 XRIP vips vinp vss rppd w=1u l=1.92u b=0
 XRIN vins vinn vss rppd w=1u l=1.92u b=0
 
