@@ -49,7 +49,7 @@ Hann-windowed spectrum (doc/failures/sndr-estimator.md); the transient devices a
 
 | row (limit) | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|
-| dc_tracking, loop_dc err_pct (<= 1 % FS; inputs -0.5, 0, +0.5 FS) | 0.23, 0.00, 0.29 | 0.26, 0.00, 0.26 | 0.31, 0.00, 0.31 | met |
+| dc_tracking, loop_dc err_pct (<= 1 % FS; inputs -0.5, 0, +0.5 FS, 50 Ohm source a side) | 0.23, 0.00, 0.29 | 0.26, 0.00, 0.26 | 0.31, 0.00, 0.31 | met |
 | dc_no_fs_run, loop_dc fs_run (<= 7 cycles) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
 | wakeup_settled, loop_dc wake_err_pct (<= 1 % FS) | 0.05, 0.00, 0.05 | 0.05, 0.16, 0.05 | 0.10, 0.05, 0.10 | met |
 | wakeup_no_overload, loop_dc wake_fs_run (<= 7 cycles) | 1, 0, 1 | 1, 0, 1 | 2, 0, 1 | met |

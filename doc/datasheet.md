@@ -28,7 +28,7 @@ is transistors, none is drawn; the layout core, the model and the logic's flow a
 | VDD | 1.08-1.32 V (one supply for analog and logic) |
 | temperature | -40 to 125 C |
 | VREF | 1.00 V from the bench, returned to VSS |
-| input | 0.8 Vpp differential full scale, common mode 0.30 V, 5 kOhm input resistors per side; bootstrapped top-plate switches draw about 1.6 uA a pin at 0.5 V |
+| input | 0.8 Vpp differential full scale, common mode 0.30 V, 5 kOhm input resistors per side; specified with a 50 Ohm source a side; a source resistance R_S a side lowers the gain by about R_S / 5 kOhm; bootstrapped top-plate switches draw about 1.6 uA a pin at 0.5 V |
 | CLK | 40 MHz, 50 % duty |
 | power-up | PD high while VDD rises (the logic's only reset is PD; see the port table in README) |
 
@@ -47,7 +47,7 @@ run's value is in doc/results.md.
 |---|---|---|---|
 | SNDR, 1.25 MHz band, -3 dBFS | 68.9 dB (spec 64) | tt, 512 codes from cycle 49, tone at 234 kHz, Hann window | loop_sine, schematic; devices are noiseless in transient |
 | SNDR over the band and corners | 66.7-72.9 dB at tt (78-1172 kHz); 69.4 / 68.8 dB at ss_cold (234 / 547 kHz); 74.4 dB at ff_hot | as above | make sine-sweep, commit df78012, schematic |
-| DC tracking error | 0.31 % FS worst | -0.5, 0, +0.5 FS at tt, ss_cold, ff_hot, mean of cycles 33-288 | loop_dc, schematic |
+| DC tracking error | 0.31 % FS worst | -0.5, 0, +0.5 FS at tt, ss_cold, ff_hot, 50 Ohm source a side, mean of cycles 33-288 | loop_dc, schematic |
 | wake-up | loop released at cycle 21, VALID at 37, at most 2 full-scale cycles, settled within 0.16 % FS | same runs | loop_dc, schematic |
 | wake-up after a 10 us supply ramp (PD high) | no full-scale cycle, 0.00 % FS error in cycles 49-80 | tt | power_up, schematic |
 | overload recovery | 5 cycles after 32 cycles at 1.25 FS | ss_cold | overload, schematic |
