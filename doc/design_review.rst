@@ -20,6 +20,9 @@ One row block per finding of the project's reviews, with the failing case, its s
   other estimators. P1, P2, P3, P5 and P6 are mended (the guards of P1 and P2 wait for the logic's
   flow and the drawn core, P6's row in CI, ``sndr_model`` at every corner, for the model's bench);
   P4 is not yet. Each open guard stands in ``signoff/pending``.
+* **Q1-Q4**: the review of the re-centred loop (commit 75be79f), with short decks of the CDAC's
+  drivers and gates at three corners. Q4's datasheet part is mended; Q1-Q3 and Q4's model part are
+  not, and stand in ``signoff/pending``.
 
 Severity: *fails a row* (a row of the specification or of the project would fail), *no figure* (a
 row gives no value, so nothing can be signed off), *loses margin* (a row passes with less margin
@@ -265,3 +268,38 @@ the circuit of commit 617f087) and ``make sine-sweep`` (run outside CI, commit b
        ``make sine-sweep``: ``loop_sine`` on transistors at ss_cold (bins 3 and 7), ff_hot and tt
        over the band, outside CI (``doc/sine_sweep.md``); the model's ``sndr_model`` at every corner
        in CI once the model's bench exists (``signoff/pending``).
+   * - Q1 C_ESW's bottom plates lag the first decision
+     - ``comp_offset``'s deck at tt, code 8 before: C_ESW bits 3-1 at 0.80-0.83 V of 1.0 V when
+       CMPCK rises (0.91-0.93 V at ss_cold); the C_ESW drivers are three times weaker per farad than
+       the SAR groups', and BPD is a fixed chain, not a replica of the slowest plate. About 40 mV on
+       the MSB after D[n-1] = 0 or 15.
+     - loses margin (the MSB has no redundancy; a faster CMPCK after routing brings the error back)
+     - Not mended: C_ESW drivers sized to the SAR groups' drive per farad, or BPD from a replica of
+       the slowest plate.
+     - ``sarq`` conversions after D[n-1] = 0 and 15 with their codes checked; ``comp_offset`` with
+       CMPCK through the logic's cells (``signoff/pending``, ``cdac_esw_settle``).
+   * - Q2 the C_S bottom plates do not settle at ss_cold near V_L's common mode
+     - ss, 1.08 V, -40 C, wcs: after 11 ns of track the SAR groups stand 9.2 mV (group 2) and
+       19.3 mV (group 0) above V_L = 0.5 V; the bottom-plate transmission gates are near or below
+       threshold there. About 4.4 mV referred to C_S, non-linear in V_L.
+     - loses margin
+     - Not mended: wider gates (no device under 1 um), checked at ss_cold.
+     - ``top_settle`` at every corner with the bottom plates' residue beside the top plates'
+       (``signoff/pending``, ``review_q2_bottom_plate_settle``).
+   * - Q3 the SNDR's dependence on the logic's delay is not shown
+     - ``sndr_logic_timing`` compares two single ``loop_sine`` records (68.92 against 72.23 dB at tt,
+       bin 3); in the model one 512-point record spreads 72.5-75.2 dB over the tone's phase at tt.
+     - unguarded (a finding drawn from one record of each design)
+     - Not yet: four tone phases or more for each design before a cause is sought; then the ready's
+       buffer changed alone, TRK's timing kept.
+     - The record of those runs beside the pending row ``sndr_logic_timing``.
+   * - Q4 the DC error is the source's, and the model must see it
+     - The benches drive each input through 50 Ohm against R_IN = 5 kOhm: a gain error of 0.99 %,
+       0.25 % FS at +-0.5 FS, nearly all of the measured DC error; a model without the source misses
+       ``model_agreement`` at ff_hot.
+     - fails a row (``model_agreement``)
+     - The datasheet and README name the 50 Ohm source a side and the gain's fall of about
+       R_S / 5 kOhm (mended). The model's input branch carrying the bench's source, and the input
+       pins' current in power-down in the datasheet, are not built.
+     - ``model_agreement`` at every corner and input once the model's bench exists
+       (``signoff/pending``, ``review_q4_model_source``).
